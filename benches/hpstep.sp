@@ -1,0 +1,58 @@
+* HPF step-response bench
+.include benches/include/clocks.inc
+
+.param period=400u
+.param step=0.1
+
+* supply
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vssa vssa 0 0
+Vssd vssd 0 0
+Iref vdda iref 10n
+
+* hold reset for cycles 0..4, enables on from the start
+Ven enable_source 0 {vddd}
+Ren enable_source enable 1k
+Vrst reset_source 0 pwl(0 {vddd} {5*period-100u} {vddd} {5*period-100u+10n} 0)
+Rrst reset_source reset 1k
+Vfast fast_source 0 0
+Rfast fast_source fast 1k
+
+* step the input at the start of ph1 in cycle 10, through 10 kOhm a side
+Vcommon common 0 {vdd/2}
+Vstep_p source_p common pwl(0 0 {10*period+1u} 0 {10*period+1.01u} {step/2})
+Vstep_n source_n common pwl(0 0 {10*period+1u} 0 {10*period+1.01u} {-step/2})
+Rin_p source_p inp 10k
+Rin_n source_n inn 10k
+
+* the HPF stage with its bias and its real load, the LPF
+Xbias iref enable ib_sh ib_hpf ib_lpf ib_clk vcm vdda vssa bias
+Xhpf inp inn high_p high_n ph1 ph2 ph1e ph2e vcm ib_hpf enable reset fast vdda vssa vddd vssd hpf
+Xlpf high_n high_p out_p out_n ph1 ph2 ph1e ph2e vcm ib_lpf enable vdda vssa lpf
+Cload_p out_p vssa 1p
+Cload_n out_n vssa 1p
+Vclock_sink ib_clk vdda 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save high_p high_n
+
+* run with the step
+tran 1u 104.4m
+let outp = v(high_p)
+let outn = v(high_n)
+wrdata hpstep_a.txt outp outn
+rusage totcputime
+
+* run without it
+alterparam step=0
+reset
+tran 1u 104.4m
+let outp = v(high_p)
+let outn = v(high_n)
+wrdata hpstep_b.txt outp outn
+rusage totcputime
+.endc
+.end

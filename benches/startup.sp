@@ -1,0 +1,63 @@
+* Common-mode start-up bench
+.include benches/include/clocks.inc
+
+.param period=400u
+.param start_high=0
+
+* supply
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vssa vssa 0 0
+Vssd vssd 0 0
+Iref vdda iref 10n
+
+* enable every block at once, reset the HPF for its first four cycles as the sequencer does
+Ven enable_source 0 {vddd}
+Ren enable_source enable 1k
+Vrst reset_source 0 pwl(0 {vddd} {4*period} {vddd} {4*period+10n} 0)
+Rrst reset_source reset 1k
+Vfast fast_source 0 0
+Rfast fast_source fast 1k
+
+* hold the input at the common mode through 10 kOhm a side
+Vcommon common 0 {vdd/2}
+Rin_p common inp 10k
+Rin_n common inn 10k
+
+* the signal path with its bias
+Xbias iref enable ib_sh ib_hpf ib_lpf ib_clk vcm vdda vssa bias
+Xsh inp inn held_p held_n ph1 ph2 ph1e ph2e vcm ib_sh enable vdda vssa sh
+Xhpf held_p held_n high_p high_n ph1 ph2 ph1e ph2e vcm ib_hpf enable reset fast vdda vssa vddd vssd hpf
+Xlpf high_n high_p out_p out_n ph1 ph2 ph1e ph2e vcm ib_lpf enable vdda vssa lpf
+Cload_p out_p vssa 1p
+Cload_n out_n vssa 1p
+Vclock_sink ib_clk vdda 0
+
+* start every OTA output at one rail
+.ic v(xsh.amp_p)={start_high*vdd} v(xsh.amp_n)={start_high*vdd} v(high_p)={start_high*vdd} v(high_n)={start_high*vdd} v(out_p)={start_high*vdd} v(out_n)={start_high*vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save xsh.amp_p xsh.amp_n high_p high_n out_p out_n vcm
+
+* start at the low rail
+tran 1u 8m
+let sh = (v(xsh.amp_p) + v(xsh.amp_n)) / 2
+let hpf = (v(high_p) + v(high_n)) / 2
+let lpf = (v(out_p) + v(out_n)) / 2
+let common = v(vcm)
+wrdata startup_low.txt sh hpf lpf common
+
+* start at the high rail
+alterparam start_high=1
+reset
+tran 1u 8m
+let sh = (v(xsh.amp_p) + v(xsh.amp_n)) / 2
+let hpf = (v(high_p) + v(high_n)) / 2
+let lpf = (v(out_p) + v(out_n)) / 2
+let common = v(vcm)
+wrdata startup_high.txt sh hpf lpf common
+.endc
+.end

@@ -1,0 +1,74 @@
+* Attenuated-feedback high-pass filter
+.subckt hpf inp inn outp outn ph1 ph2 ph1e ph2e vcm ib en rst fast vdda vssa vddd vssd
+
+* amplify
+Xota sum_n sum_p outp outn vcm ph1 ph2 ib en vdda vssa ota_hpf
+
+* invert fast for the slow path
+XMslow_p slow fast vddd vddd sg13_lv_pmos w=0.3u l=0.13u $ logic only
+XMslow_n slow fast vssd vssd sg13_lv_nmos w=0.3u l=0.13u $ logic only
+
+* couple the input, positive side
+* Each capacitor keeps its top plate (PLUS) on the summing node, so the bottom plate's substrate
+* capacitance sits on a driven node. A long, narrow device stands for a row of units: it has their
+* area and perimeter, so capacitance and mismatch match the drawn array without one node a unit.
+XCin_p sum_p inp cap_cmim w=7.648u l=1514.35u $ CIN, 50 units of 350 fF
+XCf_p sum_p float_p cap_cmim w=7.649u l=1483.91u $ CF, 49 units: C1 completes the 50 of the ph1 feedback
+XCg1_p sum_p g1_p cap_cmim w=15.22u l=15.22u $ CG, the unit that stays in fast mode
+XCg49_p sum_p g49_p cap_cmim w=7.649u l=1483.91u $ CG, the 49 units that fast mode parks on vcm
+XC1_p sum_p c1_p cap_cmim w=15.22u l=15.22u $ C1, one unit
+XC2_p b2_p a2_p cap_cmim w=15.22u l=15.22u $ C2, one unit
+
+* couple the input, negative side
+XCin_n sum_n inn cap_cmim w=7.648u l=1514.35u $ CIN, 50 units of 350 fF
+XCf_n sum_n float_n cap_cmim w=7.649u l=1483.91u $ CF, 49 units: C1 completes the 50 of the ph1 feedback
+XCg1_n sum_n g1_n cap_cmim w=15.22u l=15.22u $ CG, the unit that stays in fast mode
+XCg49_n sum_n g49_n cap_cmim w=7.649u l=1483.91u $ CG, the 49 units that fast mode parks on vcm
+XC1_n sum_n c1_n cap_cmim w=15.22u l=15.22u $ C1, one unit
+XC2_n b2_n a2_n cap_cmim w=15.22u l=15.22u $ C2, one unit
+
+* switch CF: feedback in ph1, floating in ph2, shorted in reset
+XSf_p float_p ph1 outp vssa sg13_lv_nmos w=0.3u l=0.5u $ l=0.5u: lower Vth than 0.13u, on at slow_cold
+XSf_n float_n ph1 outn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSrst_p float_p rst sum_p vssa sg13_lv_nmos w=0.3u l=0.5u $ shorts CF while CIN takes the input
+XSrst_n float_n rst sum_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+
+* switch C1: sample the output in ph1, give the charge to CG in ph2
+XSc1o_p c1_p ph1 outp vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
+XSc1r_p c1_p ph2 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSc1o_n c1_n ph1 outn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSc1r_n c1_n ph2 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+
+* switch CG unit: feedback in ph2, reset to vcm in ph1
+XSg1o_p g1_p ph2 outp vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
+XSg1r_p g1_p ph1 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSg1o_n g1_n ph2 outn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSg1r_n g1_n ph1 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+
+* switch CG rest: feedback in slow ph2, else on vcm
+XSg49o_p g49_p ph2 mid_p vssa sg13_lv_nmos w=0.3u l=0.5u $ Ron C under 2 us at slow_cold
+XSg49s_p mid_p slow outp vssa sg13_lv_nmos w=0.3u l=0.5u $ in series: open in fast mode
+XSg49r_p g49_p ph1 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ reset to vcm in ph1
+XSg49f_p g49_p fast vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ parks on vcm in fast mode
+XSg49o_n g49_n ph2 mid_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same as positive side
+XSg49s_n mid_n slow outn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSg49r_n g49_n ph1 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSg49f_n g49_n fast vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+
+* switch C2: sample the opposite output in ph2, deliver to the summing node in ph1
+* The cross connection turns the attenuated sample into negative feedback.
+XSc2a_p a2_p ph2 outn vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
+XSc2ar_p a2_p ph1e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first at the end of ph1
+XSc2b_p b2_p ph1 sum_p vssa sg13_lv_nmos w=0.3u l=0.5u $ on the summing node in ph1 only
+XSc2br_p b2_p ph2e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first: sets the sample instant
+XSc2a_n a2_n ph2 outp vssa sg13_lv_nmos w=0.3u l=0.5u $ same as positive side
+XSc2ar_n a2_n ph1e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSc2b_n b2_n ph1 sum_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSc2br_n b2_n ph2e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+
+* estimate wire loads
+Cwire_sum_p sum_p vssa 60f
+Cwire_sum_n sum_n vssa 60f
+Cwire_out_p outp vssa 80f
+Cwire_out_n outn vssa 80f
+.ends hpf

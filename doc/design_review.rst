@@ -1,0 +1,68 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each
+finding below gives the failing case, its severity, the fix, and the test or run that covers it. A second
+reading of the plan added the case at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The attenuated feedback is noisier than the resistor it replaces. C2 takes two kT/C samples a
+       cycle and the loop carries them to the output with a DC gain of CG/C1 = 50. With a 100 fF unit
+       this alone is 204 uVrms in band, over the 150 uVrms limit; a flat 16% fold through C2/CIN reads
+       2 uV and would pass it.
+     - serious
+     - HPF unit of 350 fF with the specified unit counts (CF = 17.5 pF). The noise bench takes every
+       term through its own discrete-time transfer.
+     - noise row at 27 C and 70 C; the C2 term against a seeded transient run (runs/c2_noise.txt)
+   * - 2
+     - Switch leakage acts as a conductance beside the 17.5 pS loop and moves the corner. An off switch
+       with 50 mV across it at ff, 70 C can pass about 1 pS.
+     - serious
+     - Summing nodes, CF's floating plate and the S/H hold nodes sit at mid-supply and use lv NMOS
+       switches (l = 0.5 um) with the gate at 0 V, so at least 0.55 V of reverse drive at fast_hot.
+     - own rows switch_off_conductance (0.15 pS) and switch_leak_difference (0.2 pA) at fast_hot,
+       bench switchleak; hp_corner at fast_hot
+   * - 3
+     - ph1 also settles a full step (from vout/50 back to vout), and the corner is sensitive to every
+       settling error that the switch arrangement loses.
+     - serious
+     - Both phases budgeted with their real feedback factors and loads; the sensitivity is measured.
+     - hpstep with the HPF bias at 0.7 times nominal (runs/hpstep_bias70.txt); hp_corner
+   * - 4
+     - Separate whole-circuit benches with their own wake-ups exceed the CPU budget.
+     - serious
+     - One chain bench a corner, two runs (20 mV DC wake with the tone windows, and the 0 V twin).
+     - CPU seconds per cycle recorded in the README; CI wall time printed by .ci/run
+   * - 5
+     - A S/H gain of 40 dB gives 1.1 to 1.2% gain error.
+     - minor
+     - S/H OTA gain at least 46 dB; the S/H also cancels its own offset by sampling against the OTA
+       input.
+     - loops bench (sh_gain_db); chain gain_20hz at every corner
+   * - 6
+     - The LPF ratio holds only for the non-delayed lossy integrator; the delayed form droops 0.9 dB at
+       200 Hz.
+     - minor
+     - Non-delayed form, CR2 : CF2 : CIN2 = 2 : 3 : 20 units of 100 fF.
+     - chain droop_200hz at every corner
+   * - 7
+     - Pulled gates leave tens of nA at ff, 70 C in power-down, and a clock generator stopped mid-edge
+       draws uA.
+     - minor (stretch row)
+     - hv NMOS foot devices cut every vdda branch; en_bias clamps the starved node and both phases.
+     - chain ipd_na at fast_hot (stretch row)
+   * - 8
+     - The 20 Hz gain is only measured on the schematic chain, but must hold with the extracted HPF. A
+       1 pF layout capacitance across CF takes 0.48 dB off the gain while moving the corner only 6%.
+     - serious
+     - Once the HPF is drawn, its extracted netlist is used in the chain bench at every corner.
+     - gain_20hz stays in signoff/pending until the chain runs on the extracted HPF

@@ -1,0 +1,1 @@
+"""Tacvel measurement and noise code."""

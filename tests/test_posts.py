@@ -1,0 +1,218 @@
+"""Chain and hpstep post scripts on synthetic runs."""
+
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+CHAIN = load_script("chain_post")
+HPSTEP = load_script("hpstep_post")
+T = CHAIN.PERIOD_S
+
+
+def write_run(path, output_ph1, output_ph2, currents=None):
+    """A wrdata file: differential output ph1[k] through ph1 and ph2[k] through ph2, currents per cycle."""
+    offsets = np.array([1e-9, 198e-6, 200e-6, T - 1e-9])
+    cycles = np.arange(len(output_ph1))
+    time = np.concatenate(([0.0], (cycles[:, None] * T + offsets).ravel()))
+
+    def held(ph1, ph2):
+        values = np.column_stack([ph1, ph1, ph2, ph2]).ravel()
+        return np.concatenate(([values[0]], values))
+
+    output = held(output_ph1, output_ph2)
+    columns = {"time": time, "outp": 0.6 + output / 2, "outn": 0.6 - output / 2}
+    for name, per_cycle in (currents or {}).items():
+        columns[name] = held(per_cycle, per_cycle)
+    lines = [" " + "  ".join(f"{name:16s}" for name in columns)]
+    rows = np.column_stack(list(columns.values()))
+    lines += [" " + "  ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_post(script, folder=None, environment=None):
+    arguments = [sys.executable, str(ROOT / "scripts" / script)] + ([str(folder)] if folder else [])
+    result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=120,
+                            env={**os.environ, **(environment or {})})
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+# chain
+
+OFFSET_V = 3e-3
+SETTLE_TAU = 30.0
+GAIN_20HZ_DB = 19.8
+DROOP_DB = -2.9
+THIRD_DBC = -46.0
+
+
+def chain_case(folder, stop_a=700, settled=True):
+    """Runs A and B built from the script's own table, with known figures."""
+    wake = CHAIN.WAKE_CYCLE
+    cycles = np.arange(stop_a)
+    times = cycles * T + CHAIN.SAMPLE_DELAY_S
+    awake = cycles >= wake
+
+    # settle from 200 mV onto the offset, then add the tones
+    output = np.where(awake, OFFSET_V + 0.2 * np.exp(-(cycles - wake) / SETTLE_TAU), 0.35)
+    tone = (cycles >= 320) & (cycles < 430)
+    fundamental = 10 * CHAIN.TONE_AMPLITUDE_V
+    output += tone * (fundamental * np.sin(2 * np.pi * CHAIN.TONE_HZ * times + 0.5)
+                      + fundamental * 10 ** (THIRD_DBC / 20) * np.sin(2 * np.pi * 3 * CHAIN.TONE_HZ * times)
+                      + 0.4 * (times - 320 * T))
+    pair = cycles >= 430
+    low = 10 ** (GAIN_20HZ_DB / 20) * CHAIN.PAIR_AMPLITUDE_V
+    high = low * 10 ** (DROOP_DB / 20)
+    output += pair * (low * np.sin(2 * np.pi * CHAIN.LOW_TONE_HZ * times + 0.4)
+                      + high * np.cos(2 * np.pi * CHAIN.HIGH_TONE_HZ * times))
+    if not settled:
+        output[319] += 0.02
+
+    # draw 5 nA asleep, a 2 uA surge in the wake cycle, 250 nA in all awake
+    idda = np.where(awake, 200e-9, 5e-9)
+    idda[wake] = 2e-6
+    currents = {"idda": idda, "iddd": np.where(awake, 40e-9, 1e-9), "iiref": np.full(stop_a, 10e-9)}
+    write_run(folder / "chain_a.txt", output, output / 50 + 0.1, currents)
+
+    # run B: zero input, alternating 1 mV about the offset
+    cycles_b = np.arange(322)
+    output_b = np.where(cycles_b >= wake, OFFSET_V + 1e-3 * (-1) ** cycles_b, 0.35)
+    write_run(folder / "chain_b.txt", output_b, -output_b)
+
+
+def test_chain_figures_from_known_runs(tmp_path):
+    """Every chain figure reads its known value: power-down, settling, supply, gains, THD, droop."""
+    chain_case(tmp_path)
+    result, figures = run_post("chain_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["ipd_na"] == pytest.approx(5.0, rel=1e-4)
+    assert figures["settle_cycles"] == math.ceil(SETTLE_TAU * math.log(0.2 / CHAIN.SETTLE_BAND_V))
+    assert figures["idd_na"] == pytest.approx(250.0, rel=1e-4)
+    assert figures["gain_50hz_db"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["thd_dbc"] == pytest.approx(THIRD_DBC, abs=1e-2)
+    assert figures["gain_20hz_db"] == pytest.approx(GAIN_20HZ_DB, abs=1e-3)
+    assert figures["droop_200hz_db"] == pytest.approx(DROOP_DB, abs=1e-3)
+
+
+def test_chain_reads_signoff_folder(tmp_path):
+    """Without an argument the script reads $SIGNOFF_DIR."""
+    chain_case(tmp_path)
+    result, figures = run_post("chain_post.py", environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert len(figures) == 7
+
+
+def test_chain_unsettled_leaves_out_only_settle(tmp_path):
+    """A run still 20 mV off at cycle 319 prints no settle figure, the others, and exits 0."""
+    chain_case(tmp_path, settled=False)
+    result, figures = run_post("chain_post.py", tmp_path)
+    assert result.returncode == 0
+    assert "settle_cycles" not in figures
+    assert "never settles" in result.stderr
+    assert figures["gain_50hz_db"] == pytest.approx(20.0, abs=1e-3)
+    assert len(figures) == 6
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "chain_b.txt").unlink(), "chain_b.txt: file not found"),
+    (lambda folder: (folder / "chain_a.txt").write_text(
+        (folder / "chain_a.txt").read_text().replace("iddd", "iddx", 1)), "missing column 'iddd'"),
+    (lambda folder: (folder / "chain_a.txt").write_text(
+        (folder / "chain_a.txt").read_text().replace("e-01", "e-0l", 1)), "not a number"),
+])
+def test_chain_fails_on_missing_or_garbled_file(tmp_path, damage, message):
+    """A missing file, a missing column or a garbled line exits non-zero and prints no figure."""
+    chain_case(tmp_path)
+    damage(tmp_path)
+    result, figures = run_post("chain_post.py", tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert figures == {}
+
+
+def test_chain_fails_on_short_run(tmp_path):
+    """A run A that ends at cycle 600 cannot be sampled to cycle 699 and exits non-zero."""
+    chain_case(tmp_path, stop_a=600)
+    result, figures = run_post("chain_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "samples of cycles 450 .. 699" in result.stderr
+
+
+# hpstep
+
+def hpstep_case(folder, corner_hz=0.159, error_v=5e-6, swapped=False, crossing=False):
+    """Runs with and without a 100 mV step at cycle 10 whose difference decays at corner_hz."""
+    cycles = np.arange(270)
+    rate = math.exp(-2 * math.pi * corner_hz / HPSTEP.CLOCK_HZ)
+    base = 2e-3 + 1e-4 * np.cos(cycles)
+    step = np.where(cycles >= 10, -0.1 * rate ** (cycles - 10.0), 0.0)
+    if crossing:
+        step += 0.095
+    stepped = base + step + error_v * (-1) ** cycles
+    first, second = (base, stepped) if swapped else (stepped, base)
+    write_run(folder / "hpstep_a.txt", first, first / 50)
+    write_run(folder / "hpstep_b.txt", second, second / 50)
+    return rate
+
+
+def test_hpstep_known_corner(tmp_path):
+    """A 0.159 Hz decay gives fc within 0.5%, its decay per cycle, and a 5 uV sample error."""
+    rate = hpstep_case(tmp_path)
+    result, figures = run_post("hpstep_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["fc_hz"] == pytest.approx(0.159, rel=5e-3)
+    assert figures["decay_per_cycle"] == pytest.approx(rate, abs=2e-6)
+    assert figures["sample_error_uv"] == pytest.approx(5.0, rel=0.1)
+
+
+def test_hpstep_corner_tracks_decay(tmp_path):
+    """Corners of 0.1 Hz and 0.3 Hz read back, so fc is neither fixed nor off by a factor."""
+    for corner in (0.1, 0.3):
+        hpstep_case(tmp_path, corner_hz=corner, error_v=0.0)
+        result, figures = run_post("hpstep_post.py", tmp_path)
+        assert figures["fc_hz"] == pytest.approx(corner, rel=1e-4)
+
+
+def test_hpstep_swapped_runs_same_corner(tmp_path):
+    """Swapping the runs flips the sign of d but not the corner."""
+    hpstep_case(tmp_path, error_v=0.0, swapped=True)
+    result, figures = run_post("hpstep_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["fc_hz"] == pytest.approx(0.159, rel=1e-4)
+
+
+def test_hpstep_refuses_crossing(tmp_path):
+    """A difference that crosses zero in the window exits non-zero with no figure."""
+    hpstep_case(tmp_path, crossing=True)
+    result, figures = run_post("hpstep_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "changes sign" in result.stderr
+    assert figures == {}
+
+
+def test_hpstep_fails_on_missing_file(tmp_path):
+    """A missing run exits non-zero naming the file."""
+    hpstep_case(tmp_path)
+    (tmp_path / "hpstep_b.txt").unlink()
+    result, figures = run_post("hpstep_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "hpstep_b.txt: file not found" in result.stderr

@@ -49,10 +49,11 @@ Cload_n outn vssa 1p
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save outp outn vmeter_a#branch vmeter_d#branch vmeter_ref#branch
 
 * run A
-tran 1u 280m
+tran 1u 280m 0 2u
 let idda = i(Vmeter_a)
 let iddd = i(Vmeter_d)
 let iiref = i(Vmeter_ref)
@@ -62,7 +63,7 @@ rusage totcputime
 * run B
 alterparam run_a=0
 reset
-tran 1u 128m
+tran 1u 128m 0 2u
 let idda = i(Vmeter_a)
 let iddd = i(Vmeter_d)
 let iiref = i(Vmeter_ref)

@@ -37,10 +37,11 @@ Vclock_sink ib_clk vdda 0
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save high_p high_n
 
 * run with the step
-tran 1u 104.4m
+tran 1u 104.4m 0 2u
 let outp = v(high_p)
 let outn = v(high_n)
 wrdata hpstep_a.txt outp outn
@@ -49,7 +50,7 @@ rusage totcputime
 * run without it
 alterparam step=0
 reset
-tran 1u 104.4m
+tran 1u 104.4m 0 2u
 let outp = v(high_p)
 let outn = v(high_n)
 wrdata hpstep_b.txt outp outn

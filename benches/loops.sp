@@ -1,5 +1,10 @@
 * OTA loop gains in each clock phase
 
+* include the OTAs, which are no cells of their own
+.include cells/ota_sh.spice
+.include cells/ota_hpf.spice
+.include cells/ota_lpf.spice
+
 * Switches stand in their on or off state, so each phase is a fixed capacitor network. The summing
 * nodes and the common-mode control node reach their DC level through 1e18 H chokes, which are
 * shorts at DC and open circuits from 10 mHz up. The choke on cmfb follows
@@ -189,41 +194,23 @@ Xcmlpf2 drive_clpf2 drive_olpf2 ocmlpf2p ocmlpf2n vcm 0 high ib_cmlpf2 en vdda v
 Vc_lpf2 drive_clpf2 0 dc 0 ac 1
 Vo_lpf2 drive_olpf2 vcm dc 0 ac 0
 
-* open each OTA for its gain, and short its outputs for its transconductance
+* open each OTA for its gain and input-pair transconductance
 * Each open copy has its own supply, so its current can be read.
 Vdda_sh vdda_sh 0 {vdd}
 Ib_shopen ib_shopen 0 5n
 Vi_shp ishp vcm dc 0 ac 0.5
 Vi_shn ishn vcm dc 0 ac -0.5
 Xshopen ishp ishn oshp oshn vcm high 0 ib_shopen en vdda_sh vssa sh_open cl=17.7p
-Ib_shshort ib_shshort 0 5n
-Xshshort ishp ishn sshp sshn vcm high 0 ib_shshort en vdda vssa ota_sh
-Vs_shp sshp vcm dc 0
-Vs_shn sshn vcm dc 0
-Ecmfb_shshort cmfb_shshort 0 vol='v(xshshort.nominal)'
-Lcmfb_shshort cmfb_shshort xshshort.cmfb 1e18
 Vdda_hpf vdda_hpf 0 {vdd}
 Ib_hpfopen ib_hpfopen 0 5n
 Vi_hpfp ihpfp vcm dc 0 ac 0.5
 Vi_hpfn ihpfn vcm dc 0 ac -0.5
 Xhpfopen ihpfp ihpfn ohpfp ohpfn vcm high 0 ib_hpfopen en vdda_hpf vssa hpf_open cl=2.65p
-Ib_hpfshort ib_hpfshort 0 5n
-Xhpfshort ihpfp ihpfn shpfp shpfn vcm high 0 ib_hpfshort en vdda vssa ota_hpf
-Vs_hpfp shpfp vcm dc 0
-Vs_hpfn shpfn vcm dc 0
-Ecmfb_hpfshort cmfb_hpfshort 0 vol='v(xhpfshort.nominal)'
-Lcmfb_hpfshort cmfb_hpfshort xhpfshort.cmfb 1e18
 Vdda_lpf vdda_lpf 0 {vdd}
 Ib_lpfopen ib_lpfopen 0 5n
 Vi_lpfp ilpfp vcm dc 0 ac 0.5
 Vi_lpfn ilpfn vcm dc 0 ac -0.5
 Xlpfopen ilpfp ilpfn olpfp olpfn vcm high 0 ib_lpfopen en vdda_lpf vssa lpf_open cl=1.2p
-Ib_lpfshort ib_lpfshort 0 5n
-Xlpfshort ilpfp ilpfn slpfp slpfn vcm high 0 ib_lpfshort en vdda vssa ota_lpf
-Vs_lpfp slpfp vcm dc 0
-Vs_lpfn slpfn vcm dc 0
-Ecmfb_lpfshort cmfb_lpfshort 0 vol='v(xlpfshort.nominal)'
-Lcmfb_lpfshort cmfb_lpfshort xlpfshort.cmfb 1e18
 
 .control
 
@@ -235,6 +222,14 @@ let hpf_idd_na = -1e9*i(vdda_hpf)
 echo "hpf_idd_na = $&hpf_idd_na"
 let lpf_idd_na = -1e9*i(vdda_lpf)
 echo "lpf_idd_na = $&lpf_idd_na"
+
+* read each input pair's transconductance at the open copy's operating point
+let sh_gm_us = 1e6*@n.xshopen.xota.xminp.nsg13_lv_nmos[gm]
+echo "sh_gm_us = $&sh_gm_us"
+let hpf_gm_us = 1e6*@n.xhpfopen.xota.xminp.nsg13_lv_nmos[gm]
+echo "hpf_gm_us = $&hpf_gm_us"
+let lpf_gm_us = 1e6*@n.xlpfopen.xota.xminp.nsg13_lv_nmos[gm]
+echo "lpf_gm_us = $&lpf_gm_us"
 
 * inject test voltages and drive cmfb
 ac dec 20 10m 100meg
@@ -260,16 +255,10 @@ let ycc_lpf2 = -i(vc_lpf2)
 let yoc_lpf2 = -i(vo_lpf2)
 let gain_sh = db(v(oshp)-v(oshn))
 meas ac sh_gain_found find gain_sh at=10m
-let gm_sh = 1e6*real(i(vs_shp)-i(vs_shn))
-meas ac sh_gm_found find gm_sh at=10m
 let gain_hpf = db(v(ohpfp)-v(ohpfn))
 meas ac hpf_gain_found find gain_hpf at=10m
-let gm_hpf = 1e6*real(i(vs_hpfp)-i(vs_hpfn))
-meas ac hpf_gm_found find gm_hpf at=10m
 let gain_lpf = db(v(olpfp)-v(olpfn))
 meas ac lpf_gain_found find gain_lpf at=10m
-let gm_lpf = 1e6*real(i(vs_lpfp)-i(vs_lpfn))
-meas ac lpf_gm_found find gm_lpf at=10m
 set run1 = $curplot
 
 * inject test currents and drive the outputs
@@ -433,10 +422,7 @@ echo "lpf_cm_pm_deg = $&lpf_cm_pm_deg"
 echo "lpf_cm_ugf_hz = $&lpf_cm_ugf_hz"
 setplot $run1
 echo "sh_gain_db = $&sh_gain_found"
-echo "sh_gm_us = $&sh_gm_found"
 echo "hpf_gain_db = $&hpf_gain_found"
-echo "hpf_gm_us = $&hpf_gm_found"
 echo "lpf_gain_db = $&lpf_gain_found"
-echo "lpf_gm_us = $&lpf_gm_found"
 .endc
 .end

@@ -11,10 +11,12 @@ Vssa vssa 0 0
 Vssd vssd 0 0
 Iref vdda iref 10n
 
-* enable every block at once, reset the HPF for its first four cycles as the sequencer does
-Ven enable_source 0 {vddd}
+* enable the bias at once and the OTAs at cycle 4, reset the HPF for four cycles, as the sequencer does
+Vbias_enable bias_enable_source 0 {vddd}
+Rbias_enable bias_enable_source bias_enable 1k
+Ven enable_source 0 pwl(0 0 {4*period-50u} 0 {4*period-50u+10n} {vddd})
 Ren enable_source enable 1k
-Vrst reset_source 0 pwl(0 {vddd} {4*period} {vddd} {4*period+10n} 0)
+Vrst reset_source 0 pwl(0 {vddd} {8*period-50u} {vddd} {8*period-50u+10n} 0)
 Rrst reset_source reset 1k
 Vfast fast_source 0 0
 Rfast fast_source fast 1k
@@ -25,7 +27,7 @@ Rin_p common inp 10k
 Rin_n common inn 10k
 
 * the signal path with its bias
-Xbias iref enable ib_sh ib_hpf ib_lpf ib_clk vcm vdda vssa bias
+Xbias iref bias_enable ib_sh ib_hpf ib_lpf ib_clk vcm vdda vssa bias
 Xsh inp inn held_p held_n ph1 ph2 ph1e ph2e vcm ib_sh enable vdda vssa sh
 Xhpf held_p held_n high_p high_n ph1 ph2 ph1e ph2e vcm ib_hpf enable reset fast vdda vssa vddd vssd hpf
 Xlpf high_n high_p out_p out_n ph1 ph2 ph1e ph2e vcm ib_lpf enable vdda vssa lpf
@@ -33,7 +35,7 @@ Cload_p out_p vssa 1p
 Cload_n out_n vssa 1p
 Vclock_sink ib_clk vdda 0
 
-* start every OTA output at one rail
+* start every OTA output at one rail; disabled, they stay there until cycle 4
 .ic v(xsh.amp_p)={start_high*vdd} v(xsh.amp_n)={start_high*vdd} v(high_p)={start_high*vdd} v(high_n)={start_high*vdd} v(out_p)={start_high*vdd} v(out_n)={start_high*vdd}
 
 .control
@@ -43,7 +45,7 @@ set numdgt=15
 save xsh.amp_p xsh.amp_n high_p high_n out_p out_n vcm
 
 * start at the low rail
-tran 1u 8m
+tran 1u 10m 0 2u
 let sh = (v(xsh.amp_p) + v(xsh.amp_n)) / 2
 let hpf = (v(high_p) + v(high_n)) / 2
 let lpf = (v(out_p) + v(out_n)) / 2
@@ -53,7 +55,7 @@ wrdata startup_low.txt sh hpf lpf common
 * start at the high rail
 alterparam start_high=1
 reset
-tran 1u 8m
+tran 1u 10m 0 2u
 let sh = (v(xsh.amp_p) + v(xsh.amp_n)) / 2
 let hpf = (v(high_p) + v(high_n)) / 2
 let lpf = (v(out_p) + v(out_n)) / 2

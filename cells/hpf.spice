@@ -34,36 +34,33 @@ XSrst_p float_p rst sum_p vssa sg13_lv_nmos w=0.3u l=0.5u $ shorts CF while CIN 
 XSrst_n float_n rst sum_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 
 * switch C1: sample the output in ph1, give the charge to CG in ph2
+* Shorting the two sides' plates in place of a vcm reference keeps common-mode charge off vcm.
 XSc1o_p c1_p ph1 outp vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
-XSc1r_p c1_p ph2 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 XSc1o_n c1_n ph1 outn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
-XSc1r_n c1_n ph2 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSc1r c1_p ph2 c1_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 
-* switch CG unit: feedback in ph2, reset to vcm in ph1
+* switch CG unit: feedback in ph2, reset in ph1
 XSg1o_p g1_p ph2 outp vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
-XSg1r_p g1_p ph1 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 XSg1o_n g1_n ph2 outn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
-XSg1r_n g1_n ph1 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSg1r g1_p ph1 g1_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 
-* switch CG rest: feedback in slow ph2, else on vcm
-XSg49o_p g49_p ph2 mid_p vssa sg13_lv_nmos w=0.3u l=0.5u $ Ron C under 2 us at slow_cold
+* switch CG rest: feedback in slow ph2, else reset
+XSg49o_p g49_p ph2 mid_p vssa sg13_lv_nmos w=0.3u l=0.5u $ Ron C under 1 us at slow_cold
 XSg49s_p mid_p slow outp vssa sg13_lv_nmos w=0.3u l=0.5u $ in series: open in fast mode
-XSg49r_p g49_p ph1 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ reset to vcm in ph1
-XSg49f_p g49_p fast vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ parks on vcm in fast mode
 XSg49o_n g49_n ph2 mid_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same as positive side
 XSg49s_n mid_n slow outn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
-XSg49r_n g49_n ph1 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
-XSg49f_n g49_n fast vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSg49r g49_p ph1 g49_n vssa sg13_lv_nmos w=0.3u l=0.5u $ reset in ph1
+XSg49f g49_p fast g49_n vssa sg13_lv_nmos w=0.3u l=0.5u $ parked in fast mode
 
 * switch C2: sample the opposite output in ph2, deliver to the summing node in ph1
-* The cross connection turns the attenuated sample into negative feedback.
+* The cross connection turns the attenuated sample into negative feedback. The summing-node plates
+* return to vcm in ph2, which sets the summing nodes' common mode.
 XSc2a_p a2_p ph2 outn vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
-XSc2ar_p a2_p ph1e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first at the end of ph1
+XSc2a_n a2_n ph2 outp vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSc2ar a2_p ph1e a2_n vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first at the end of ph1
 XSc2b_p b2_p ph1 sum_p vssa sg13_lv_nmos w=0.3u l=0.5u $ on the summing node in ph1 only
-XSc2br_p b2_p ph2e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first: sets the sample instant
-XSc2a_n a2_n ph2 outp vssa sg13_lv_nmos w=0.3u l=0.5u $ same as positive side
-XSc2ar_n a2_n ph1e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 XSc2b_n b2_n ph1 sum_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSc2br_p b2_p ph2e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first: sets the sample instant
 XSc2br_n b2_n ph2e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 
 * estimate wire loads
@@ -71,4 +68,21 @@ Cwire_sum_p sum_p vssa 60f
 Cwire_sum_n sum_n vssa 60f
 Cwire_out_p outp vssa 80f
 Cwire_out_n outn vssa 80f
+* estimate plate wire loads
+* The kit's cap_cmim has no plate parasitic, so a plate that floats between phases would hang on
+* switch capacitance alone, and the solver stalls at clock edges. 5 fF stands for its wiring.
+Cwire_a2_p a2_p vssa 5f
+Cwire_a2_n a2_n vssa 5f
+Cwire_b2_p b2_p vssa 5f
+Cwire_b2_n b2_n vssa 5f
+Cwire_c1_p c1_p vssa 5f
+Cwire_c1_n c1_n vssa 5f
+Cwire_g1_p g1_p vssa 5f
+Cwire_g1_n g1_n vssa 5f
+Cwire_g49_p g49_p vssa 5f
+Cwire_g49_n g49_n vssa 5f
+Cwire_float_p float_p vssa 5f
+Cwire_float_n float_n vssa 5f
+Cwire_mid_p mid_p vssa 5f
+Cwire_mid_n mid_n vssa 5f
 .ends hpf

@@ -20,17 +20,19 @@ XSinr_p plate_sum_p ph1e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first: sets
 XSinr_n plate_sum_n ph1e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 
 * integrate in ph2
-XSint_p plate_in_p ph2e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first at the end of ph2
-XSint_n plate_in_n ph2e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+* The input plates short to each other rather than to vcm, so common-mode charge stays off vcm.
+XSint plate_in_p ph2e plate_in_n vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first at the end of ph2
 XSsum_p plate_sum_p ph2 sum_p vssa sg13_lv_nmos w=0.3u l=0.5u $ onto the summing node
 XSsum_n plate_sum_n ph2 sum_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 
 * reset CR2 in ph1, put it across CF2 in ph2
+* Both plates go to vcm: a CR2 shorted on itself would leave a node that only switch capacitance
+* holds, and the solver stalls on it.
 XSrs_p resetsum_p ph1 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
 XSro_p resetout_p ph1 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 XSrs_n resetsum_n ph1 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 XSro_n resetout_n ph1 vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
-XSls_p resetsum_p ph2 sum_p vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSls_p resetsum_p ph2 sum_p vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
 XSlo_p resetout_p ph2e outp vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 XSls_n resetsum_n ph2 sum_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 XSlo_n resetout_n ph2e outn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
@@ -40,4 +42,15 @@ Cwire_sum_p sum_p vssa 30f
 Cwire_sum_n sum_n vssa 30f
 Cwire_out_p outp vssa 60f
 Cwire_out_n outn vssa 60f
+* estimate plate wire loads
+* The kit's cap_cmim has no plate parasitic, so a plate that floats between phases would hang on
+* switch capacitance alone, and the solver stalls at clock edges. 5 fF stands for its wiring.
+Cwire_plate_in_p plate_in_p vssa 5f
+Cwire_plate_in_n plate_in_n vssa 5f
+Cwire_plate_sum_p plate_sum_p vssa 5f
+Cwire_plate_sum_n plate_sum_n vssa 5f
+Cwire_resetsum_p resetsum_p vssa 5f
+Cwire_resetsum_n resetsum_n vssa 5f
+Cwire_resetout_p resetout_p vssa 5f
+Cwire_resetout_n resetout_n vssa 5f
 .ends lpf

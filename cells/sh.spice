@@ -27,4 +27,9 @@ Cwire_hold_p hold_p vssa 30f
 Cwire_hold_n hold_n vssa 30f
 Cwire_out_p outp vssa 100f
 Cwire_out_n outn vssa 100f
+* estimate plate wire loads
+* The kit's cap_cmim has no plate parasitic, so a plate that floats between phases would hang on
+* switch capacitance alone, and the solver stalls at clock edges. 5 fF stands for its wiring.
+Cwire_left_p left_p vssa 5f
+Cwire_left_n left_n vssa 5f
 .ends sh

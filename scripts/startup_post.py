@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tacvel.waves import WaveError, cycle_samples, read_waves  # noqa: E402
 
 # define the window and the band
+ENABLE_CYCLE = 4             # the OTAs are enabled just before this cycle starts
 CYCLES = 20
 FINAL_CYCLES = 3             # final value: mean of the last three samples
 BAND_V = 0.020
@@ -23,7 +24,7 @@ def say(message):
 
 
 def settle_cycles(samples, final, band):
-    """Cycles from enable (cycle 0) until every later sample lies within band of final."""
+    """Cycles from the first sample until every later sample lies within band of final."""
     outside = np.flatnonzero(np.abs(samples - final) > band)
     return 0 if outside.size == 0 else int(outside[-1]) + 1
 
@@ -35,7 +36,7 @@ def main(argv):
         for rail in ("low", "high"):
             run = read_waves(folder / f"startup_{rail}.txt", OTAS)
             for ota in OTAS:
-                samples = cycle_samples(run, run[ota], 0, CYCLES)
+                samples = cycle_samples(run, run[ota], ENABLE_CYCLE, ENABLE_CYCLE + CYCLES)
                 final = samples[-FINAL_CYCLES:].mean()
                 cycles = settle_cycles(samples, final, BAND_V)
                 say(f"{ota} from the {rail} rail: {cycles} cycles to {final:.4f} V")

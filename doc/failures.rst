@@ -1,0 +1,32 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause and the fix. Figures name the run that showed them.
+
+Floating plates stopped the transient
+-------------------------------------
+The HPF step bench and the chain bench stopped with "Timestep too small" at a random clock edge (2 ms to
+87 ms into the run, depending on corner and solver options) once the OTAs were transistors. The kit's
+cap_cmim has no plate parasitic, so every capacitor plate that floats between phases (C2, C1, CG, CF's
+floating plate, the LPF's CIN2 and CR2, the S/H sample plates, the CMFB refresh plates) hung on switch
+junction and gate-overlap capacitance alone, and each clock edge kicked it by a large part of the supply.
+Solver options (KLU, rshunt, tolerances) only moved the failure. Each such plate now carries a 5 fF wiring
+estimate to vssa, and the OTAs' refresh switches are plain lv NMOS on ph1 and ph2 (an earlier PMOS hold
+switch overlapped them at every ph1 edge).
+
+Common-mode charge dragged vcm at enable
+---------------------------------------
+In the first start-up run (startup bench, typ) vcm fell from 0.6 V to 0.28 V when the OTAs were enabled and
+took 14 cycles to return, so every output common mode took as long. CG's 17.5 pF plates were reset to vcm in
+ph1 and carried the outputs' common-mode error onto vcm, which is only a 2 pF node fed by a sub-nA divider.
+C1, CG and the LPF's CR2 and input plates are now reset by shorting the two sides to each other, which removes
+the same differential charge and puts no common-mode charge on vcm. Only C2 and the LPF input's bottom plates
+still return to vcm, and they set the summing nodes' common mode.
+
+HPF flicker noise through the attenuated loop
+---------------------------------------------
+The first noise estimate (noise bench, typ, 70 C) was 221 uVrms against the 150 uVrms limit, of which
+180 uVrms was flicker noise of the HPF OTA. The OTA's low-frequency input noise enters where C2 returns to
+the summing node, exactly as its offset does, and the loop gives it the gain CG/C1 = 50 below the corner.
+This is open: it needs a larger or PMOS input pair, or an arrangement that samples the OTA's offset and
+flicker noise on C2 as well.

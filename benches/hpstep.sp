@@ -3,21 +3,25 @@
 
 .param period=400u
 .param step=0.1
+.param bias_scale=1
 
 * supply
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vssa vssa 0 0
 Vssd vssd 0 0
-Iref vdda iref 10n
+Iref vdda iref {10n*bias_scale}
 
 * hold reset for cycles 0..4, enables on from the start
 Ven enable_source 0 {vddd}
 Ren enable_source enable 1k
+Cwire_enable enable 0 20f
 Vrst reset_source 0 pwl(0 {vddd} {5*period-100u} {vddd} {5*period-100u+10n} 0)
 Rrst reset_source reset 1k
+Cwire_reset reset 0 20f
 Vfast fast_source 0 0
 Rfast fast_source fast 1k
+Cwire_fast fast 0 20f
 
 * step the input at the start of ph1 in cycle 10, through 10 kOhm a side
 Vcommon common 0 {vdd/2}

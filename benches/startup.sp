@@ -16,10 +16,13 @@ Vbias_enable bias_enable_source 0 {vddd}
 Rbias_enable bias_enable_source bias_enable 1k
 Ven enable_source 0 pwl(0 0 {4*period-50u} 0 {4*period-50u+10n} {vddd})
 Ren enable_source enable 1k
+Cwire_enable enable 0 20f
 Vrst reset_source 0 pwl(0 {vddd} {8*period-50u} {vddd} {8*period-50u+10n} 0)
 Rrst reset_source reset 1k
+Cwire_reset reset 0 20f
 Vfast fast_source 0 0
 Rfast fast_source fast 1k
+Cwire_fast fast 0 20f
 
 * hold the input at the common mode through 10 kOhm a side
 Vcommon common 0 {vdd/2}

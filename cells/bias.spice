@@ -13,13 +13,15 @@ XMsink_clk ib_clk iref foot vssa sg13_hv_nmos w=2u l=20u $ one unit, 5 nA
 * cut the mirror in power-down
 XMcut_mirror foot en_bias vssa vssa sg13_hv_nmos w=1u l=0.45u $ shared foot; 30 nA drops well under 1 mV
 
-* park the reference at vdda in power-down
-* The bench current then circulates through this switch and draws nothing from vdda.
-XMpark iref en_bias vdda vdda sg13_hv_pmos w=0.3u l=0.45u $ hv: off-leakage a few pA at fast_hot
+* park the reference at vssa in power-down
+* The bench current then flows to ground and none of it returns through vdda.
+XMinvert_p enable_b en_bias vdda vdda sg13_lv_pmos w=0.15u l=1u $ inverts en_bias; long for low leakage
+XMinvert_n enable_b en_bias vssa vssa sg13_lv_nmos w=0.15u l=1u $ same
+XMpark iref enable_b vssa vssa sg13_hv_nmos w=0.3u l=0.45u $ hv: off-leakage a few pA at fast_hot
 
 * split the supply for vcm
-XMstack_top vcm vcm vdda vdda sg13_hv_pmos w=0.5u l=30u $ weak inversion, 0.3 nA typ and 3 nA fast_hot; bulk on source
-XMstack_bottom stack_foot stack_foot vcm vcm sg13_hv_pmos w=0.5u l=30u $ equal to the top device in its own well
+XMstack_top vcm vcm vdda vdda sg13_lv_pmos w=0.3u l=200u $ 5 nA typ (2.3 slow_cold, 9.5 fast_hot): vcm recovers within a cycle; bulk on source
+XMstack_bottom stack_foot stack_foot vcm vcm sg13_lv_pmos w=0.3u l=200u $ equal to the top device, in its own well
 XMcut_stack stack_foot en_bias vssa vssa sg13_hv_nmos w=1u l=0.45u $ cuts the stack in power-down
 
 * park vcm at vdda in power-down
@@ -27,6 +29,7 @@ XMcut_stack stack_foot en_bias vssa vssa sg13_hv_nmos w=1u l=0.45u $ cuts the st
 XMpark_vcm vcm en_bias vdda vdda sg13_hv_pmos w=0.3u l=0.45u $ hv: off-leakage a few pA at fast_hot
 
 * decouple vcm
-XCvcm vcm vssa cap_cmim w=36.5u l=36.5u $ 2.0 pF
+XCvcm_a vcm vssa cap_cmim w=36.5u l=36.5u $ 2 pF; with the second, holds vcm against switch charge
+XCvcm_b vcm vssa cap_cmim w=36.5u l=36.5u $ 2 pF
 
 .ends bias

@@ -10,6 +10,8 @@ Cwire_enable en_bias vssd 10f
 
 * Internal gates are hv devices. Minimum lv gates leaked about 4 nA at fast_hot and drew
 * crossover current on the slow ramps, which put the block over its 15 nA budget.
+* Each current source sits on vddd with its switch below it. With the switch on top, the node
+* between them floated on two off hv devices, and Newton steps there drove PSP to NaN.
 
 * invert the enable
 XMenable_n enable_b en_bias vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv minimum; leaks pA
@@ -43,8 +45,8 @@ XMe2_p2 e2_b done1 e2_a vddd sg13_hv_pmos w=0.3u l=0.45u $ series stack
 XMe2_p3 early2 enable_b e2_b vddd sg13_hv_pmos w=0.3u l=0.45u $ series stack
 
 * hold ph1 high for about 1 us after ph1e falls
-XMl1_switch l1_s early1 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ opens the starved path while early1 is low
-XMl1_source ramp_l1 ib_clk l1_s vddd sg13_hv_pmos w=1u l=10u $ 5 nA copy of the ib_clk diode
+XMl1_source l1_s ib_clk vddd vddd sg13_hv_pmos w=1u l=10u $ 5 nA copy of the ib_clk diode
+XMl1_switch ramp_l1 early1 l1_s vddd sg13_hv_pmos w=0.3u l=0.45u $ passes the 5 nA while early1 is low
 XMl1_reset ramp_l1 early1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ empties 5 fF in ns, so ph1 rises with ph1e
 XMl1_park ramp_l1 en_bias vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ holds the ramp high in power-down
 XCl1 ramp_l1 vssd cap_cmim w=1.8u l=1.8u $ 5 fF sets the lead of ph1e
@@ -52,8 +54,8 @@ XMl1_detect_n late1 ramp_l1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv: no cross
 XMl1_detect_p late1 ramp_l1 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv detector
 
 * hold ph2 high for about 1 us after ph2e falls
-XMl2_switch l2_s early2 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ opens the starved path while early2 is low
-XMl2_source ramp_l2 ib_clk l2_s vddd sg13_hv_pmos w=1u l=10u $ 5 nA copy of the ib_clk diode
+XMl2_source l2_s ib_clk vddd vddd sg13_hv_pmos w=1u l=10u $ 5 nA copy of the ib_clk diode
+XMl2_switch ramp_l2 early2 l2_s vddd sg13_hv_pmos w=0.3u l=0.45u $ passes the 5 nA while early2 is low
 XMl2_reset ramp_l2 early2 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ empties 5 fF in ns, so ph2 rises with ph2e
 XMl2_park ramp_l2 en_bias vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ holds the ramp high in power-down
 XCl2 ramp_l2 vssd cap_cmim w=1.8u l=1.8u $ 5 fF sets the lead of ph2e
@@ -61,8 +63,8 @@ XMl2_detect_n late2 ramp_l2 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv: no cross
 XMl2_detect_p late2 ramp_l2 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv detector
 
 * release ph2e about 1.6 us after ph1 falls
-XMd1_switch d1_s ph1 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ opens the starved path once ph1 is low
-XMd1_source ramp_d1 ib_clk d1_s vddd sg13_hv_pmos w=1u l=10u $ 5 nA copy of the ib_clk diode
+XMd1_source d1_s ib_clk vddd vddd sg13_hv_pmos w=1u l=10u $ 5 nA copy of the ib_clk diode
+XMd1_switch ramp_d1 ph1 d1_s vddd sg13_hv_pmos w=0.3u l=0.45u $ passes the 5 nA once ph1 is low
 XMd1_reset ramp_d1 ph1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ empties 10 fF in ns
 XMd1_park ramp_d1 en_bias vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ holds the ramp high in power-down
 XCd1 ramp_d1 vssd cap_cmim w=2.5u l=2.5u $ 10 fF sets the non-overlap
@@ -70,8 +72,8 @@ XMd1_detect_n done1 ramp_d1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv: no cross
 XMd1_detect_p done1 ramp_d1 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv detector
 
 * release ph1e about 1.6 us after ph2 falls
-XMd2_switch d2_s ph2 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ opens the starved path once ph2 is low
-XMd2_source ramp_d2 ib_clk d2_s vddd sg13_hv_pmos w=1u l=10u $ 5 nA copy of the ib_clk diode
+XMd2_source d2_s ib_clk vddd vddd sg13_hv_pmos w=1u l=10u $ 5 nA copy of the ib_clk diode
+XMd2_switch ramp_d2 ph2 d2_s vddd sg13_hv_pmos w=0.3u l=0.45u $ passes the 5 nA once ph2 is low
 XMd2_reset ramp_d2 ph2 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ empties 10 fF in ns
 XMd2_park ramp_d2 en_bias vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ holds the ramp high in power-down
 XCd2 ramp_d2 vssd cap_cmim w=2.5u l=2.5u $ 10 fF sets the non-overlap

@@ -54,4 +54,10 @@ XSshare_bottom refresh_bottom ph2 cmfb vssa sg13_lv_nmos w=0.15u l=0.13u $ minim
 Cwire_refresh_top_p refresh_top_p vssa 5f
 Cwire_refresh_top_n refresh_top_n vssa 5f
 Cwire_refresh_bottom refresh_bottom vssa 5f
+
+* hold the outputs at vdda in power-down
+* A disabled OTA would leave its outputs and the capacitor network behind them floating while the
+* clocks run, and the transient stalls on them.
+XMpark_p outp en vdda vdda sg13_hv_pmos w=0.3u l=0.45u $ hv: off at en = vdda, pA of leakage
+XMpark_n outn en vdda vdda sg13_hv_pmos w=0.3u l=0.45u $ same
 .ends

@@ -12,7 +12,11 @@ floating plate, the LPF's CIN2 and CR2, the S/H sample plates, the CMFB refresh 
 junction and gate-overlap capacitance alone, and each clock edge kicked it by a large part of the supply.
 Solver options (KLU, rshunt, tolerances) only moved the failure. Each such plate now carries a 5 fF wiring
 estimate to vssa, and the OTAs' refresh switches are plain lv NMOS on ph1 and ph2 (an earlier PMOS hold
-switch overlapped them at every ph1 edge).
+switch overlapped them at every ph1 edge). The chain bench still stopped within two cycles of wake, at a
+clock edge, with the trouble on the sequencer's buffered control lines; those lines had no wiring
+capacitance either. The top cell now carries 20 fF wire loads on clk, iref and every control line, and the
+bench clocks of the stage benches carry the phase wire loads of the top cell. Where a run still stops, the
+bench runner retries it with a smaller maximum time step and says so in its log.
 
 Common-mode charge dragged vcm at enable
 ---------------------------------------
@@ -30,3 +34,16 @@ The first noise estimate (noise bench, typ, 70 C) was 221 uVrms against the 150 
 the summing node, exactly as its offset does, and the loop gives it the gain CG/C1 = 50 below the corner.
 This is open: it needs a larger or PMOS input pair, or an arrangement that samples the OTA's offset and
 flicker noise on C2 as well.
+
+HPF corner high at fast_hot
+---------------------------
+The step bench gives fc = 0.190 Hz at fast_hot against the 0.183 Hz limit (0.166 Hz at typ, 0.163 Hz at
+slow_cold). With the HPF OTA replaced by an ideal one of the same gm the corner is still 0.183 Hz, and it
+follows the ff transistor corner (0.178 Hz at ff and 27 C, 0.167 Hz at tt and 70 C), not the temperature
+or the MIM corner. So the excess comes from the switch network at ff, and is not yet found. This is open.
+
+HPF settling margin
+-------------------
+At 0.7 times the nominal bias the corner at typ moves from 0.166 Hz to 0.182 Hz (+9.3%), against the plan's
+2% (runs/hpstep_bias70.txt). The corner is still set partly by incomplete settling in each phase. This is
+open: the HPF OTA needs more gm for its load.

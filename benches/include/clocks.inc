@@ -9,3 +9,9 @@ Rph1 ph1_source ph1 1k
 Rph1e ph1e_source ph1e 1k
 Rph2 ph2_source ph2 1k
 Rph2e ph2e_source ph2e 1k
+
+* load each phase with the wiring that the clock generator drives in the top cell
+Cwire_ph1 ph1 0 150f
+Cwire_ph2 ph2 0 150f
+Cwire_ph1e ph1e 0 80f
+Cwire_ph2e ph2e 0 80f

@@ -36,3 +36,6 @@ Xsequencer_buffer_hpf_rst hpf_rst sequencer_dac_hpf_rst vddd vssd sg13g2_buf_1
 Xsequencer_buffer_hpf_fast hpf_fast sequencer_dac_hpf_fast vddd vssd sg13g2_buf_1
 Xsequencer_buffer_en_lpf en_lpf sequencer_dac_en_lpf vddd vssd sg13g2_buf_1
 Xsequencer_buffer_ready ready sequencer_dac_ready vddd vssd sg13g2_buf_1
+
+* load the ready line, which no block reads, with its wire
+Cwire_ready ready vssd 20f

@@ -2,7 +2,7 @@
 .subckt ota_hpf inp inn outp outn vcm ph1 ph2 ib en vdda vssa
 
 * take the bias current from the bias block
-XMib ib ib vdda vdda sg13_lv_pmos w=0.5u l=40u $ 5 nA reference; one finger of the folding sources
+XMib ib ib vdda vdda sg13_lv_pmos w=0.5u l=40u $ 5 nA ib; one finger of the folding sources
 
 * make the nominal and NMOS cascode gate voltages in one branch
 XMbias_source bias_cascode_n ib vdda vdda sg13_lv_pmos w=0.5u l=40u $ 5 nA; dense enough to keep the nominal diode saturated at fast_hot
@@ -16,7 +16,7 @@ XMinp fold_n inp tail vssa sg13_lv_nmos w=20u l=10u $ weak inversion; 200 um2 fo
 XMinn fold_p inn tail vssa sg13_lv_nmos w=20u l=10u $ weak inversion; 200 um2 for offset
 
 * fold into the output branches
-* The PMOS cascode gates sit on the reference diode: a sparse cascode leaves the folding
+* The PMOS cascode gates sit on the ib diode: a sparse cascode leaves the folding
 * source 0.17 to 0.2 V at every corner. Wide single lv PMOS fingers show a higher threshold
 * in the model, so the cascodes are drawn in 5 um fingers.
 XMfold_p fold_p ib vdda vdda sg13_lv_pmos w=7.0u l=40u ng=14 $ 67 nA; moderate inversion for low gm
@@ -54,9 +54,14 @@ Cwire_refresh_top_p refresh_top_p vssa 5f
 Cwire_refresh_top_n refresh_top_n vssa 5f
 Cwire_refresh_bottom refresh_bottom vssa 5f
 
-* hold the outputs at vdda in power-down
-* A disabled OTA would leave its outputs and the capacitor network behind them floating while the
-* clocks run, and the transient stalls on them.
-XMpark_p outp en vdda vdda sg13_hv_pmos w=0.3u l=0.45u $ hv: off at en = vdda, pA of leakage
-XMpark_n outn en vdda vdda sg13_hv_pmos w=0.3u l=0.45u $ same
+* hold the outputs at vcm while disabled
+* With the clocks running and the OTA off, the capacitor network would pump floating plates past the
+* rails; parked at vcm it stays at mid-supply. In full power-down vcm itself is parked at vdda.
+XMpark_p outp en vcm vdda sg13_lv_pmos w=0.3u l=0.13u $ on at Vgs -0.57 V even at slow_cold; off at en = vdda
+XMpark_n outn en vcm vdda sg13_lv_pmos w=0.3u l=0.13u $ same
+
+* turn the sources off while disabled
+* With the bias running and this OTA off, its sources would feed branches whose feet are open and push
+* their nodes past vdda. The bias current then flows from vdda through this switch.
+XMpark_reference ib en vdda vdda sg13_hv_pmos w=0.3u l=0.45u $ hv: 0.1 pA off-leakage into the 5 nA reference
 .ends

@@ -12,11 +12,12 @@ floating plate, the LPF's CIN2 and CR2, the S/H sample plates, the CMFB refresh 
 junction and gate-overlap capacitance alone, and each clock edge kicked it by a large part of the supply.
 Solver options (KLU, rshunt, tolerances) only moved the failure. Each such plate now carries a 5 fF wiring
 estimate to vssa, and the OTAs' refresh switches are plain lv NMOS on ph1 and ph2 (an earlier PMOS hold
-switch overlapped them at every ph1 edge). The chain bench still stopped within two cycles of wake, at a
-clock edge, with the trouble on the sequencer's buffered control lines; those lines had no wiring
-capacitance either. The top cell now carries 20 fF wire loads on clk, iref and every control line, and the
-bench clocks of the stage benches carry the phase wire loads of the top cell. Where a run still stops, the
-bench runner retries it with a smaller maximum time step and says so in its log.
+switch overlapped them at every ph1 edge). The chain bench still stopped within two cycles of wake, at a clock edge. There the bias and the clocks
+run while the OTAs are still off, and the switched capacitors pumped floating plates up to 1.4 V to 1.5 V
+(S/H hold nodes, HPF C2 plates), past the supply, so the switch junctions conducted forward. A disabled OTA
+now parks its outputs at vcm with an lv PMOS, which keeps the network at mid-supply, and the top cell
+carries 20 fF wire loads on clk, iref and every control line. Where a run still stops, the bench runner
+retries it with a smaller maximum time step and says so in its log.
 
 Common-mode charge dragged vcm at enable
 ---------------------------------------

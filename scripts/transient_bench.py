@@ -2,7 +2,7 @@
 """Run a transient deck with the sign-off header and netlist, then its post script.
 
 ngspice with the kit's PSP models can stop with "Timestep too small" at a clock edge, at a point that
-moves with the step pattern. A stopped run is retried with a smaller maximum step, at most twice; each
+moves with the step pattern. A stopped run is retried with another maximum step, at most five times; each
 attempt is logged, and a deck that never runs through fails.
 """
 import os
@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-MAXIMUM_STEPS = ("2u", "1u", "0.5u")
+MAXIMUM_STEPS = ("2u", "1u", "0.5u", "1.5u", "0.7u", "3u")
 STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted")
 FAILED = re.compile(r"^\s*(Error|Fatal)\b|no such command|Unable to open", re.M)
 

@@ -22,7 +22,9 @@ reading of the plan added the case at the end.
      - serious
      - HPF unit of 350 fF with the specified unit counts (CF = 17.5 pF). The noise bench takes every
        term through its own discrete-time transfer.
-     - noise row at 27 C and 70 C; the C2 term against a seeded transient run (runs/c2_noise.txt)
+     - noise row at 27 C and 70 C (missed: 221 uVrms at 70 C, flicker of the HPF OTA, see doc/failures.rst);
+       the check of the C2 term against a seeded transient run has not been run yet and is listed in
+       signoff/pending
    * - 2
      - Switch leakage acts as a conductance beside the 17.5 pS loop and moves the corner. An off switch
        with 50 mV across it at ff, 70 C can pass about 1 pS.
@@ -36,7 +38,8 @@ reading of the plan added the case at the end.
        settling error that the switch arrangement loses.
      - serious
      - Both phases budgeted with their real feedback factors and loads; the sensitivity is measured.
-     - hpstep with the HPF bias at 0.7 times nominal (runs/hpstep_bias70.txt); hp_corner
+     - hpstep with the HPF bias at 0.7 times nominal (runs/hpstep_bias70.txt: fc moved +9.3%, against 2%,
+       open); hp_corner
    * - 4
      - Separate whole-circuit benches with their own wake-ups exceed the CPU budget.
      - serious

@@ -48,3 +48,13 @@ HPF settling margin
 At 0.7 times the nominal bias the corner at typ moves from 0.166 Hz to 0.182 Hz (+9.3%), against the plan's
 2% (runs/hpstep_bias70.txt). The corner is still set partly by incomplete settling in each phase. This is
 open: the HPF OTA needs more gm for its load.
+
+Chain bench stops during start-up
+---------------------------------
+After the fixes above the HPF step bench runs through at every corner, but the chain bench still stops
+with "Timestep too small" within about 75 cycles of wake (11 ms to 30 ms into the run, depending on the
+maximum step), in every attempt at typ. Under a debugger the kit's PSP models, loaded as OSDI, return NaN
+after a Newton step overshoots by volts on a high-impedance node: the models have no voltage limiting,
+and ngspice retries from the bad iterate, so no smaller step recovers. In the clock generator this was
+cured by making every device hv and giving every internal logic node 10 fF; the OTAs and stage cells
+still have such nodes during their start-up. This is open, so the whole-circuit rows are not measured.

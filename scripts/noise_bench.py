@@ -80,11 +80,7 @@ def main():
     # take each term through its own transfer
     front = noise.FrontEnd.with_unit(noise.HPF_UNIT_F, hpf_loop_hz=HPF_LOOP_HZ, sh_loop_hz=SH_LOOP_HZ)
     say(f"estimating at {kelvin:.2f} K")
-    terms = noise.noise_terms(kelvin, front=front, **spectra)
-    total = terms.pop("total")
-    for term, value in terms.items():
-        print(f"vn_{term}_uvrms = {value:.4g}")
-    print(f"vn_uvrms = {total:.4g}")
+    noise.print_terms(noise.noise_terms(kelvin, front=front, **spectra))
     return 0
 
 

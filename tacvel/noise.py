@@ -314,11 +314,17 @@ def main(argv=None):
         say(f"error: {error}")
         return 1
 
+    print_terms(terms)
+    return 0
+
+
+def print_terms(terms):
+    """Print each term and the total as figures."""
+    terms = dict(terms)
     total = terms.pop("total")
     for term, value in terms.items():
         print(f"vn_{term}_uvrms = {value:.4g}")
     print(f"vn_uvrms = {total:.4g}")
-    return 0
 
 
 if __name__ == "__main__":

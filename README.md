@@ -13,11 +13,48 @@ from 1.2 V. A SystemVerilog sequencer wakes the front end from power-down.
   wake ─► sequencer ─► en_bias en_sh en_hpf hpf_rst hpf_fast en_lpf ready
 ```
 
+| Block | File | What it does |
+|---|---|---|
+| bias | cells/bias.spice | mirrors the 10 nA reference into 5 nA for each OTA and the clock delay; vcm from two equal lv PMOS diodes |
+| clockgen | cells/clockgen.spice | two non-overlapping phases and their early copies from clk, current-starved delay |
+| sh | cells/sh.spice, cells/ota_sh.spice | samples against its own OTA input in ph2 (offset cancelled), drives CIN in ph1, holds in ph2 |
+| hpf | cells/hpf.spice, cells/ota_hpf.spice | attenuated-feedback high-pass, reset and fast-settle switches |
+| lpf | cells/lpf.spice, cells/ota_lpf.spice | non-delayed lossy integrator, CR2 : CF2 : CIN2 = 2 : 3 : 20 units of 100 fF |
+| sequencer | rtl/sequencer.sv | wakes bias, S/H, HPF (reset with fast-settle), then LPF |
+| tacvel | cells/tacvel.spice | top cell: the five analog blocks and their wire loads |
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdda, vssa | supply | analog 1.2 V |
+| vddd, vssd | supply | clock generator and sequencer 1.2 V |
+| iref | in | 10 nA reference current from the bench |
+| clk | in | 2.5 kHz master clock |
+| inp, inn | in | differential input, common mode vdda/2 |
+| outp, outn | out | differential output, valid during ph1 |
+| en_bias, en_sh, en_hpf, hpf_rst, hpf_fast, en_lpf | in | from the sequencer; all low is power-down |
+
 The high-pass stage carries the attenuated-feedback technique of a 0.6 um, 1.6 V weak-inversion design to
 SG13G2 at 1.2 V. In ph2 the OTA turns C1's sample of its output into an attenuated copy on CG, C2 takes the
 opposite output's copy, and in ph1 C2 gives that charge to the summing node, so that
 tau = CG (CF + C1) / (C1 C2 fclk) = 1 s with C1 = C2 = 1 unit, CIN = CG = 50 units and CF = 49 units
-(C1 sits beside CF in ph1 and completes the 50). The unit is a 350 fF cap_cmim.
+(C1 sits beside CF in ph1 and completes the 50). The unit is a 350 fF cap_cmim, which the noise of
+the attenuated loop sets. Every capacitor plate on a summing node stays there in both phases except C2's,
+so the OTA's offset reaches the output as 50 times itself (CG/C1) rather than 100 times. C1, CG and the
+LPF's input plates are reset by shorting the two sides to each other, so no common-mode charge lands on
+vcm. Fast-settle parks 49 units of CG, which leaves tau = CF/(C2 fclk) = 20 ms. The reset shorts CF while CIN
+takes the present S/H output, so the input's DC is stored at release.
+
+What changed for this process: at 1.2 V a folded cascode in weak inversion keeps about 0.25 V from each
+rail, so every summing node, CF's floating plate and the S/H hold nodes sit at vdda/2, where an lv NMOS
+switch with l = 0.5 um is on at slow_cold and off with 0.6 V of reverse drive at fast_hot. Long lv devices
+run in weak inversion at a few tens of nA. The cap_cmim unit is 350 fF (15.22 um square) where the older
+design's 100 fF unit would have left the C2 noise term alone over the limit. A capacitor of many units is
+simulated as one strip with the area and perimeter of the units, so its value and mismatch match the array.
+Switch leakage at 70 C is shown by the switchleak bench: 0.001 pS off-conductance against the 0.15 pS
+allowed.
+
+The HPF reset rule for layout: the chain bench must run on the extracted HPF netlist at every corner once
+the HPF is drawn, since layout capacitance across CF lowers the 20 Hz gain while it hardly moves the corner.
 
 ## Results
 
@@ -38,3 +75,29 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing it
 | `bash .ci/run` | installs what CI needs, runs the tests and `signoff run` on every configuration |
 
 Python packages (numpy, scipy, matplotlib, pytest) come from PyPI into `build/venv`, which `.ci/run` makes.
+
+The chain and hpstep benches run through `scripts/transient_bench.py`, which composes the deck with the
+sign-off header and cells and runs ngspice. When ngspice stops with "Timestep too small" (the kit's PSP models
+do so at clock edges, at a point that moves with the step pattern), the runner tries again with another
+maximum time step, up to six attempts, and logs every attempt as `run.N.log` beside the figures.
+
+## CPU time
+
+CPU seconds per clock cycle at typ, against the plan's budget, measured with `/usr/bin/time` on the
+composed decks (one thread each, machine shared with other runs):
+
+| Deck | CPU s a cycle | Budget | Run |
+|---|---|---|---|
+| hpstep (HPF and LPF stages, bias, bench clocks) | 0.79 | 0.4 | 40 cycles, maximum step 2 us |
+| clock generator alone | 0.85 to 1.2 | part of 1.2 | clock generator bench, typ |
+| bias, clock generator and sequencer | 2.3 | part of 1.2 | 80-cycle wake-up deck, typ |
+| chain (two copies of the front end) | not measured | 1.2 a copy | the chain stops during start-up |
+
+Every measured figure is over budget. With a 1 us maximum step the hpstep deck took about 590 time points
+a cycle, and the clock generator about 690.
+
+## Open items
+
+Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints.
+Design failures met on the way are in `doc/failures.rst`, and the review of the plan in
+`doc/design_review.rst`.

@@ -58,7 +58,31 @@ the HPF is drawn, since layout capacitance across CF lowers the 20 Hz gain while
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of commit 8bd24b8 (`signoff run signoff/tacvel.toml`), all on the schematic.
+Rows not met, and parts not built, are listed in `signoff/pending`.
+
+| Row | Figure | typ | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|
+| hp_corner | hpstep.fc_hz (Hz) | 0.1663 | 0.1631 | 0.1902 (missed) | 0.135 to 0.183 |
+| hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.1648 to 0.1692 | | | 0.135 to 0.183 |
+| noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | 204 and 221 (missed) | | | at most 150 |
+| sh_stability | loops.sh_pm_deg | 85.1 | 85.0 | 85.4 | at least 60 |
+| hpf_stability | loops.hpf_pm_deg | 89.5 | 89.5 | 89.5 | at least 60 |
+| hpf_cm_stability | loops.hpf_cm_pm_deg | 89.0 | 88.7 | 89.8 | at least 45 |
+| lpf_stability | loops.lpf_pm_deg | 86.8 | 86.8 | 87.0 | at least 60 |
+| lpf_cm_stability | loops.lpf_cm_pm_deg | 86.2 | 86.1 | 84.9 | at least 45 |
+| startup | startup.cm_settle_cycles | 5 | 4 | 5 | at most 10 |
+| switch_off_conductance | switchleak.goff_ps (pS) | | | 0.0011 | at most 0.15 |
+| switch_leak_difference | switchleak.leak_difference_pa (pA) | | | 0.00012 | at most 0.2 |
+| main_typ, main, gain_20hz, lp_200hz, thd, settle, supply_current | chain.* | not measured | not measured | not measured | see the specification |
+
+The chain bench stops during start-up at typ and slow_cold in all six attempts (doc/failures.rst), and at
+fast_hot its first attempt ran past 75 minutes without finishing, so no whole-circuit figure exists yet.
+The chain bench is limited to 60 minutes so that CI stays within its time.
+
+Other measured figures (same run): open-loop gain of the S/H, HPF and LPF OTAs 67.4, 85.3 and 85.7 dB at typ
+(HPF 74.2 dB at fast_hot); input-pair gm 0.69, 1.46 and 0.54 uA/V per side at typ. With the HPF bias at
+0.7 times nominal the typ corner moves to 0.1816 Hz (runs/hpstep_bias70.txt).
 
 ## Using it
 

@@ -38,7 +38,7 @@ flicker noise on C2 as well.
 
 HPF corner high at fast_hot
 ---------------------------
-The step bench gives fc = 0.190 Hz at fast_hot against the 0.183 Hz limit (0.166 Hz at typ, 0.163 Hz at
+The step bench (CI run of commit 8bd24b8, schematic) gives fc = 0.190 Hz at fast_hot against the 0.183 Hz limit (0.166 Hz at typ, 0.163 Hz at
 slow_cold). With the HPF OTA replaced by an ideal one of the same gm the corner is still 0.183 Hz, and it
 follows the ff transistor corner (0.178 Hz at ff and 27 C, 0.167 Hz at tt and 70 C), not the temperature
 or the MIM corner. So the excess comes from the switch network at ff, and is not yet found. This is open.

@@ -50,7 +50,8 @@ switch with l = 0.5 um is on at slow_cold and off with 0.6 V of reverse drive at
 run in weak inversion at a few tens of nA. The cap_cmim unit is 350 fF (15.22 um square) where the older
 design's 100 fF unit would have left the C2 noise term alone over the limit. A capacitor of many units is
 simulated as one strip with the area and perimeter of the units, so its value and mismatch match the array.
-Switch leakage at 70 C is shown by the switchleak bench: 0.001 pS off-conductance against the 0.15 pS
+Switch leakage at 70 C is shown by the switchleak bench: 0.001 pS off-conductance (CI run of commit 8bd24b8,
+schematic, fast_hot) against the 0.15 pS
 allowed.
 
 The HPF reset rule for layout: the chain bench must run on the extracted HPF netlist at every corner once

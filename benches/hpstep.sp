@@ -31,12 +31,11 @@ Rin_p source_p inp 10k
 Rin_n source_n inn 10k
 
 * the HPF stage with its bias and its real load, the LPF
-Xbias iref enable ib_sh ib_hpf ib_lpf ib_clk vcm vdda vssa bias
+Xbias iref enable ib_sh ib_hpf ib_lpf vcm vdda vssa bias
 Xhpf inp inn high_p high_n ph1 ph2 ph1e ph2e vcm ib_hpf enable reset fast vdda vssa vddd vssd hpf
 Xlpf high_n high_p out_p out_n ph1 ph2 ph1e ph2e vcm ib_lpf enable vdda vssa lpf
 Cload_p out_p vssa 1p
 Cload_n out_n vssa 1p
-Vclock_sink ib_clk vdda 0
 
 .control
 set wr_singlescale
@@ -49,7 +48,6 @@ tran 1u 104.4m 0 2u
 let outp = v(high_p)
 let outn = v(high_n)
 wrdata hpstep_a.txt outp outn
-rusage totcputime
 
 * run without it
 alterparam step=0
@@ -58,6 +56,9 @@ tran 1u 104.4m 0 2u
 let outp = v(high_p)
 let outn = v(high_n)
 wrdata hpstep_b.txt outp outn
-rusage totcputime
+
+* record the CPU time of both runs for scripts/hpstep_post.py
+* rusage reports wall time only in ngspice 45, so take this process's own line of /proc; $$ is its id.
+shell 'cat /proc/$$/stat > hpstep_cpu.txt'
 .endc
 .end

@@ -30,13 +30,12 @@ Rin_p common inp 10k
 Rin_n common inn 10k
 
 * the signal path with its bias
-Xbias iref bias_enable ib_sh ib_hpf ib_lpf ib_clk vcm vdda vssa bias
+Xbias iref bias_enable ib_sh ib_hpf ib_lpf vcm vdda vssa bias
 Xsh inp inn held_p held_n ph1 ph2 ph1e ph2e vcm ib_sh enable vdda vssa sh
 Xhpf held_p held_n high_p high_n ph1 ph2 ph1e ph2e vcm ib_hpf enable reset fast vdda vssa vddd vssd hpf
 Xlpf high_n high_p out_p out_n ph1 ph2 ph1e ph2e vcm ib_lpf enable vdda vssa lpf
 Cload_p out_p vssa 1p
 Cload_n out_n vssa 1p
-Vclock_sink ib_clk vdda 0
 
 * start every OTA output at one rail; disabled, they stay there until cycle 4
 .ic v(xsh.amp_p)={start_high*vdd} v(xsh.amp_n)={start_high*vdd} v(high_p)={start_high*vdd} v(high_n)={start_high*vdd} v(out_p)={start_high*vdd} v(out_n)={start_high*vdd}

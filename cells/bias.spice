@@ -1,17 +1,16 @@
 * Tacvel bias and vcm reference
 
-.subckt bias iref en_bias ib_sh ib_hpf ib_lpf ib_clk vcm vdda vssa
+.subckt bias iref en_bias ib_sh ib_hpf ib_lpf vcm vdda vssa
 
-* mirror the reference 2:1 into four sinks
+* mirror the reference 2:1 into three sinks
 XMreference_a iref iref foot vssa sg13_hv_nmos w=2u l=20u $ hv: flat output current from 0.2 V up; long for matching
 XMreference_b iref iref foot vssa sg13_hv_nmos w=2u l=20u $ second half of the 10 nA diode
 XMsink_sh ib_sh iref foot vssa sg13_hv_nmos w=2u l=20u $ one unit, 5 nA
 XMsink_hpf ib_hpf iref foot vssa sg13_hv_nmos w=2u l=20u $ one unit, 5 nA
 XMsink_lpf ib_lpf iref foot vssa sg13_hv_nmos w=2u l=20u $ one unit, 5 nA
-XMsink_clk ib_clk iref foot vssa sg13_hv_nmos w=2u l=20u $ one unit, 5 nA
 
 * cut the mirror in power-down
-XMcut_mirror foot en_bias vssa vssa sg13_hv_nmos w=1u l=0.45u $ shared foot; 30 nA drops well under 1 mV
+XMcut_mirror foot en_bias vssa vssa sg13_hv_nmos w=1u l=0.45u $ shared foot; 25 nA drops well under 1 mV
 
 * park the reference at vssa in power-down
 * The bench current then flows to ground and none of it returns through vdda.

@@ -1,129 +1,100 @@
 * Tacvel two-phase clock generator
 
-.subckt clockgen clk en_bias ib_clk ph1 ph2 ph1e ph2e vddd vssd
+.subckt clockgen clk en_bias ph1 ph2 ph1e ph2e vddd vssd
+
+* Each delay is an RC ramp: a long PMOS in triode charges a MIM capacitor, so the ramp bends over as it
+* nears its inverter's threshold and the simulator's step control sees every crossing coming. The logic
+* is long-channel with 10 fF on each node, so every edge takes a few ns and no cascade of gates flips
+* inside one time step. The first cut's 5 nA linear ramps into fast inverters did both, and the kit's
+* PSP models, which have no Newton limiting, then returned NaN and stopped the run.
 
 * load the inputs with their wires
 Cwire_clk clk vssd 20f
 Cwire_enable en_bias vssd 10f
 
-* Every device is hv. Minimum lv gates leaked about 4 nA at fast_hot and drew crossover current
-* on the slow ramps, which put the block over its 15 nA budget.
+* invert the clock and the enable
+XMclock_n clock_b clk vssd vssd sg13_lv_nmos w=0.15u l=1u $ long: slow edges, low leakage
+XMclock_p clock_b clk vddd vddd sg13_lv_pmos w=0.3u l=1u
+XMenable_n enable_b en_bias vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMenable_p enable_b en_bias vddd vddd sg13_lv_pmos w=0.3u l=1u
 
-* hold every internal logic node with 10 fF
-* Without these caps the PSP Newton iterates overshot the rails by volts at the edges, and one
-* NaN from the model stopped ngspice with "timestep too small" within 1 to 60 cycles. They also
-* set a known edge rate on the hv gates and cost about 0.7 nA of switching current.
-XCnode_enable_b enable_b vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_clk_b clk_b vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_clk_buf clk_buf vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_early1 early1 vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_early2 early2 vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_e1_a e1_a vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_e1_b e1_b vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_e2_a e2_a vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_e2_b e2_b vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_late1 late1 vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_late2 late2 vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_done1 done1 vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_done2 done2 vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_o1 o1 vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_o2 o2 vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_o1e o1e vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_o2e o2e vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_l1_s l1_s vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_l2_s l2_s vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_d1_s d1_s vssd cap_cmim w=2.5u l=2.5u $ 10 fF
-XCnode_d2_s d2_s vssd cap_cmim w=2.5u l=2.5u $ 10 fF
+* drive ph1e: NOR(clock_b, done2, enable_b)
+* With enable_b high both early phases are low, every ramp charges to vddd and ph1 = ph2 = 0.
+XMe1_n1 ph1e clock_b vssd vssd sg13_lv_nmos w=0.3u l=0.5u $ 0.3 pF in about 10 ns
+XMe1_n2 ph1e done2 vssd vssd sg13_lv_nmos w=0.3u l=0.5u
+XMe1_n3 ph1e enable_b vssd vssd sg13_lv_nmos w=0.3u l=0.5u
+XMe1_p1 e1_a clock_b vddd vddd sg13_lv_pmos w=1.5u l=0.5u $ three in series
+XMe1_p2 e1_b done2 e1_a vddd sg13_lv_pmos w=1.5u l=0.5u
+XMe1_p3 ph1e enable_b e1_b vddd sg13_lv_pmos w=1.5u l=0.5u
 
-* invert the enable
-XMenable_n enable_b en_bias vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv minimum; leaks pA
-XMenable_p enable_b en_bias vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv minimum
+* drive ph2e: NOR(clk, done1, enable_b)
+XMe2_n1 ph2e clk vssd vssd sg13_lv_nmos w=0.3u l=0.5u $ 0.3 pF in about 10 ns
+XMe2_n2 ph2e done1 vssd vssd sg13_lv_nmos w=0.3u l=0.5u
+XMe2_n3 ph2e enable_b vssd vssd sg13_lv_nmos w=0.3u l=0.5u
+XMe2_p1 e2_a clk vddd vddd sg13_lv_pmos w=1.5u l=0.5u $ three in series
+XMe2_p2 e2_b done1 e2_a vddd sg13_lv_pmos w=1.5u l=0.5u
+XMe2_p3 ph2e enable_b e2_b vddd sg13_lv_pmos w=1.5u l=0.5u
 
-* buffer the clock
-XMclk_n clk_b clk vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv minimum; light load
-XMclk_p clk_b clk vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv minimum
-XMclk_buf_n clk_buf clk_b vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv minimum
-XMclk_buf_p clk_buf clk_b vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv minimum
+* hold ph1 about 0.5 us after ph1e falls
+XMl1_charge ramp_l1 ph1e vddd vddd sg13_lv_pmos w=0.15u l=40u $ about 5 MOhm in triode
+XMl1_reset ramp_l1 ph1e vssd vssd sg13_lv_nmos w=0.15u l=0.5u
+XCl1 ramp_l1 vssd cap_cmim w=8u l=8u $ 96 fF: tau 0.5 us sets the lead of ph1e
+XMl11_n l1_a ramp_l1 vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMl11_p l1_a ramp_l1 vddd vddd sg13_lv_pmos w=0.3u l=1u
+XMl12_n l1_b l1_a vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMl12_p l1_b l1_a vddd vddd sg13_lv_pmos w=0.3u l=1u
+XMl13_n ph1 l1_b vssd vssd sg13_lv_nmos w=1u l=0.5u $ 0.6 pF in about 20 ns
+XMl13_p ph1 l1_b vddd vddd sg13_lv_pmos w=2u l=0.5u
 
-* bias the starved sources from ib_clk
-XMbias_diode ib_clk ib_clk vddd vddd sg13_hv_pmos w=1u l=10u $ takes the 5 nA sink; long for a steady copy
-XMbias_park ib_clk en_bias vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ turns every source off in power-down
-XCbias ib_clk vddd cap_cmim w=5.6u l=5.6u $ 48 fF holds the gate against switching kicks
+* hold ph2 about 0.5 us after ph2e falls
+XMl2_charge ramp_l2 ph2e vddd vddd sg13_lv_pmos w=0.15u l=40u $ about 5 MOhm in triode
+XMl2_reset ramp_l2 ph2e vssd vssd sg13_lv_nmos w=0.15u l=0.5u
+XCl2 ramp_l2 vssd cap_cmim w=8u l=8u $ 96 fF: tau 0.5 us sets the lead of ph2e
+XMl21_n l2_a ramp_l2 vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMl21_p l2_a ramp_l2 vddd vddd sg13_lv_pmos w=0.3u l=1u
+XMl22_n l2_b l2_a vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMl22_p l2_b l2_a vddd vddd sg13_lv_pmos w=0.3u l=1u
+XMl23_n ph2 l2_b vssd vssd sg13_lv_nmos w=1u l=0.5u $ 0.6 pF in about 20 ns
+XMl23_p ph2 l2_b vddd vddd sg13_lv_pmos w=2u l=0.5u
 
-* gate ph1e: early1 = NOR(clk_b, done2, enable_b)
-XMe1_n1 early1 clk_b vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv minimum
-XMe1_n2 early1 done2 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv minimum
-XMe1_n3 early1 enable_b vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv minimum
-XMe1_p1 e1_a clk_b vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ three in series; light load
-XMe1_p2 e1_b done2 e1_a vddd sg13_hv_pmos w=0.3u l=0.45u $ series stack
-XMe1_p3 early1 enable_b e1_b vddd sg13_hv_pmos w=0.3u l=0.45u $ series stack
+* release ph2e about 0.8 us after ph1 falls
+XMd1_charge ramp_d1 ph1 vddd vddd sg13_lv_pmos w=0.15u l=40u $ about 5 MOhm in triode
+XMd1_reset ramp_d1 ph1 vssd vssd sg13_lv_nmos w=0.15u l=0.5u
+XCd1 ramp_d1 vssd cap_cmim w=11u l=11u $ 180 fF sets the non-overlap
+XMd11_n d1_a ramp_d1 vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMd11_p d1_a ramp_d1 vddd vddd sg13_lv_pmos w=0.3u l=1u
+XMd12_n d1_b d1_a vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMd12_p d1_b d1_a vddd vddd sg13_lv_pmos w=0.3u l=1u
+XMd13_n done1 d1_b vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMd13_p done1 d1_b vddd vddd sg13_lv_pmos w=0.3u l=1u
 
-* gate ph2e: early2 = NOR(clk_buf, done1, enable_b)
-XMe2_n1 early2 clk_buf vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv minimum
-XMe2_n2 early2 done1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv minimum
-XMe2_n3 early2 enable_b vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv minimum
-XMe2_p1 e2_a clk_buf vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ three in series; light load
-XMe2_p2 e2_b done1 e2_a vddd sg13_hv_pmos w=0.3u l=0.45u $ series stack
-XMe2_p3 early2 enable_b e2_b vddd sg13_hv_pmos w=0.3u l=0.45u $ series stack
+* release ph1e about 0.8 us after ph2 falls
+XMd2_charge ramp_d2 ph2 vddd vddd sg13_lv_pmos w=0.15u l=40u $ about 5 MOhm in triode
+XMd2_reset ramp_d2 ph2 vssd vssd sg13_lv_nmos w=0.15u l=0.5u
+XCd2 ramp_d2 vssd cap_cmim w=11u l=11u $ 180 fF sets the non-overlap
+XMd21_n d2_a ramp_d2 vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMd21_p d2_a ramp_d2 vddd vddd sg13_lv_pmos w=0.3u l=1u
+XMd22_n d2_b d2_a vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMd22_p d2_b d2_a vddd vddd sg13_lv_pmos w=0.3u l=1u
+XMd23_n done2 d2_b vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMd23_p done2 d2_b vddd vddd sg13_lv_pmos w=0.3u l=1u
 
-* hold ph1 high for about 1 us after ph1e falls
-XMl1_switch l1_s early1 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ opens the starved path while early1 is low
-XMl1_source ramp_l1 ib_clk l1_s vddd sg13_hv_pmos w=1u l=10u $ 5 nA copy of the ib_clk diode
-XMl1_reset ramp_l1 early1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ empties 5 fF in ns, so ph1 rises with ph1e
-XMl1_park ramp_l1 en_bias vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ holds the ramp high in power-down
-XCl1 ramp_l1 vssd cap_cmim w=1.8u l=1.8u $ 5 fF sets the lead of ph1e
-XMl1_detect_n late1 ramp_l1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv: no crossover current on a slow ramp
-XMl1_detect_p late1 ramp_l1 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv detector
-
-* hold ph2 high for about 1 us after ph2e falls
-XMl2_switch l2_s early2 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ opens the starved path while early2 is low
-XMl2_source ramp_l2 ib_clk l2_s vddd sg13_hv_pmos w=1u l=10u $ 5 nA copy of the ib_clk diode
-XMl2_reset ramp_l2 early2 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ empties 5 fF in ns, so ph2 rises with ph2e
-XMl2_park ramp_l2 en_bias vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ holds the ramp high in power-down
-XCl2 ramp_l2 vssd cap_cmim w=1.8u l=1.8u $ 5 fF sets the lead of ph2e
-XMl2_detect_n late2 ramp_l2 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv: no crossover current on a slow ramp
-XMl2_detect_p late2 ramp_l2 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv detector
-
-* release ph2e about 1.6 us after ph1 falls
-XMd1_switch d1_s ph1 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ opens the starved path once ph1 is low
-XMd1_source ramp_d1 ib_clk d1_s vddd sg13_hv_pmos w=1u l=10u $ 5 nA copy of the ib_clk diode
-XMd1_reset ramp_d1 ph1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ empties 10 fF in ns
-XMd1_park ramp_d1 en_bias vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ holds the ramp high in power-down
-XCd1 ramp_d1 vssd cap_cmim w=2.5u l=2.5u $ 10 fF sets the non-overlap
-XMd1_detect_n done1 ramp_d1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv: no crossover current on a slow ramp
-XMd1_detect_p done1 ramp_d1 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv detector
-
-* release ph1e about 1.6 us after ph2 falls
-XMd2_switch d2_s ph2 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ opens the starved path once ph2 is low
-XMd2_source ramp_d2 ib_clk d2_s vddd sg13_hv_pmos w=1u l=10u $ 5 nA copy of the ib_clk diode
-XMd2_reset ramp_d2 ph2 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ empties 10 fF in ns
-XMd2_park ramp_d2 en_bias vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ holds the ramp high in power-down
-XCd2 ramp_d2 vssd cap_cmim w=2.5u l=2.5u $ 10 fF sets the non-overlap
-XMd2_detect_n done2 ramp_d2 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv: no crossover current on a slow ramp
-XMd2_detect_p done2 ramp_d2 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv detector
-
-* drive ph1e
-XMo1e_a_n o1e early1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv minimum
-XMo1e_a_p o1e early1 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv minimum
-XMo1e_n ph1e o1e vssd vssd sg13_hv_nmos w=0.6u l=0.45u $ 0.3 pF in tens of ns at slow_cold
-XMo1e_p ph1e o1e vddd vddd sg13_hv_pmos w=1.2u l=0.45u $ 0.3 pF in tens of ns at slow_cold
-
-* drive ph2e
-XMo2e_a_n o2e early2 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv minimum
-XMo2e_a_p o2e early2 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv minimum
-XMo2e_n ph2e o2e vssd vssd sg13_hv_nmos w=0.6u l=0.45u $ 0.3 pF in tens of ns at slow_cold
-XMo2e_p ph2e o2e vddd vddd sg13_hv_pmos w=1.2u l=0.45u $ 0.3 pF in tens of ns at slow_cold
-
-* drive ph1
-XMo1_a_n o1 late1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv: the detector edge is still slow
-XMo1_a_p o1 late1 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv minimum
-XMo1_n ph1 o1 vssd vssd sg13_hv_nmos w=1.2u l=0.45u $ 0.6 pF in tens of ns at slow_cold
-XMo1_p ph1 o1 vddd vddd sg13_hv_pmos w=2.4u l=0.45u $ 0.6 pF in tens of ns at slow_cold
-
-* drive ph2
-XMo2_a_n o2 late2 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ hv: the detector edge is still slow
-XMo2_a_p o2 late2 vddd vddd sg13_hv_pmos w=0.3u l=0.45u $ hv minimum
-XMo2_n ph2 o2 vssd vssd sg13_hv_nmos w=1.2u l=0.45u $ 0.6 pF in tens of ns at slow_cold
-XMo2_p ph2 o2 vddd vddd sg13_hv_pmos w=2.4u l=0.45u $ 0.6 pF in tens of ns at slow_cold
+* estimate wire loads
+Cwire_clock_b clock_b vssd 10f
+Cwire_enable_b enable_b vssd 10f
+Cwire_e1_a e1_a vssd 10f
+Cwire_e1_b e1_b vssd 10f
+Cwire_e2_a e2_a vssd 10f
+Cwire_e2_b e2_b vssd 10f
+Cwire_l1_a l1_a vssd 10f
+Cwire_l1_b l1_b vssd 10f
+Cwire_l2_a l2_a vssd 10f
+Cwire_l2_b l2_b vssd 10f
+Cwire_d1_a d1_a vssd 10f
+Cwire_d1_b d1_b vssd 10f
+Cwire_d2_a d2_a vssd 10f
+Cwire_d2_b d2_b vssd 10f
+Cwire_done1 done1 vssd 10f
+Cwire_done2 done2 vssd 10f
 
 .ends clockgen

@@ -2,8 +2,8 @@
 .subckt tacvel inp inn outp outn clk iref en_bias en_sh en_hpf hpf_rst hpf_fast en_lpf vdda vssa vddd vssd
 
 * bias and clocks
-Xbias iref en_bias ib_sh ib_hpf ib_lpf ib_clk vcm vdda vssa bias
-Xclock clk en_bias ib_clk ph1 ph2 ph1e ph2e vddd vssd clockgen
+Xbias iref en_bias ib_sh ib_hpf ib_lpf vcm vdda vssa bias
+Xclock clk en_bias ph1 ph2 ph1e ph2e vddd vssd clockgen
 
 * signal path
 * The HPF inverts, so its outputs cross into the LPF and the front end is non-inverting.

@@ -69,3 +69,89 @@ reading of the plan added the case at the end.
      - serious
      - Once the HPF is drawn, its extracted netlist is used in the chain bench at every corner.
      - gain_20hz stays in signoff/pending until the chain runs on the extracted HPF
+
+Review of the first landing
+---------------------------
+
+The first transistor cut was read as at a design review and its open failures were measured on copies.
+Rows 9 to 16 come from that reading, rows 17 to 20 from a second reading of the changed plan. "Open"
+means that the fix is planned but not built, and the row that covers it stays in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The chain bench stopped within 75 cycles of wake. The clock generator's slow ramps crossed plain
+       inverters inside one time step, and the OTAs' switched CMFB took part.
+     - serious
+     - Clock generator with RC ramps and long-channel logic whose edges take a few ns; every bench clock
+       listed edge by edge; chain from uic with a supply ramp, 1 us maximum step; no retry anywhere
+       (doc/failures.rst)
+     - clockgen bench and its rows at every corner; chain at every corner
+   * - 10
+     - One copy of the front end costs about five times its CPU budget.
+     - serious
+     - Runs A and B as two one-thread processes side by side. The budget itself is not met (README,
+       CPU time).
+     - CPU seconds a cycle printed by the chain, hpstep and clockgen benches; cpu_budget in
+       signoff/pending
+   * - 11
+     - The HPF OTA's offset, times CG/C1 and the LPF's 10, fills the output swing under mismatch.
+     - serious
+     - Open: chopper-stabilised HPF OTA.
+     - hpf_offset row, with the chopper
+   * - 12
+     - The noise estimate multiplied the flicker term twice and missed the ph1 white sample, the S/H
+       OTA's second hold and the LPF OTA.
+     - serious
+     - Open: each term through its own two-instant transfer, with the chopper.
+     - noise row; noise tests
+   * - 13
+     - Gate tunnelling current of lv devices on the summing nodes and outputs moves the corner at
+       fast_hot (0.166 Hz typ, 0.190 Hz fast_hot).
+     - serious
+     - Open: least thin-oxide gate area on those nodes; loaded gain row.
+     - hp_corner at fast_hot; switchleak with gate current
+   * - 14
+     - The corner depends on ph1 settling (+9.3% at 0.7 times the HPF bias).
+     - serious
+     - Open: more ph1 settling margin within the supply row.
+     - runs/hpstep_bias70.txt; hp_corner
+   * - 15
+     - The step bench drives CIN's lower plate in ph2, the product does not.
+     - minor
+     - Open: feed CIN through the S/H's kind of output switch.
+     - hpstep
+   * - 16
+     - Figures without a record; a fast-settle window shorter than one fast time constant; the CM loop
+       measured through an ideal source; floating nodes in power-down.
+     - minor
+     - Fast-settle window of 130 cycles, 2.6 fast time constants, set from the 12 mV that the 40-cycle
+       window left at the output (chain, typ). Power-down nodes: open, the chain starts with uic.
+     - chain settle_cycles
+   * - 17
+     - A chopper at the gates and folding nodes only leaves the sinks and folding sources unchopped.
+     - serious
+     - Open: chop every device whose mismatch or flicker reaches the output.
+     - hpf_offset; noise
+   * - 18
+     - Gate current of the chopper's input switches sets the offset.
+     - serious
+     - Open: choose the summing-node devices by their gate-current difference under mismatch.
+     - switchleak under mismatch; hpf_offset
+   * - 19
+     - The chopper adds a kT/C term from the input's gate-side capacitance.
+     - serious
+     - Open: hold that capacitance to 50 to 100 fF.
+     - noise
+   * - 20
+     - Powering run B down saves no CPU, since both copies step together.
+     - serious
+     - The chain bench runs A and B as two one-thread ngspice processes, each in its own folder.
+     - chain bench (scripts/chain_bench.py)

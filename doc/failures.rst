@@ -16,8 +16,7 @@ switch overlapped them at every ph1 edge). The chain bench still stopped within 
 run while the OTAs are still off, and the switched capacitors pumped floating plates up to 1.4 V to 1.5 V
 (S/H hold nodes, HPF C2 plates), past the supply, so the switch junctions conducted forward. A disabled OTA
 now parks its outputs at vcm with an lv PMOS, which keeps the network at mid-supply, and the top cell
-carries 20 fF wire loads on clk, iref and every control line. Where a run still stops, the bench runner
-retries it with a smaller maximum time step and says so in its log.
+carries 20 fF wire loads on clk, iref and every control line.
 
 Common-mode charge dragged vcm at enable
 ---------------------------------------
@@ -51,10 +50,29 @@ open: the HPF OTA needs more gm for its load.
 
 Chain bench stops during start-up
 ---------------------------------
-After the fixes above the HPF step bench runs through at every corner, but the chain bench still stops
-with "Timestep too small" within about 75 cycles of wake (11 ms to 30 ms into the run, depending on the
-maximum step), in every attempt at typ. Under a debugger the kit's PSP models, loaded as OSDI, return NaN
-after a Newton step overshoots by volts on a high-impedance node: the models have no voltage limiting,
-and ngspice retries from the bad iterate, so no smaller step recovers. In the clock generator this was
-cured by making every device hv and giving every internal logic node 10 fF; the OTAs and stage cells
-still have such nodes during their start-up. This is open, so the whole-circuit rows are not measured.
+The first chain bench stopped with "Timestep too small" within about 75 cycles of wake in every attempt
+at typ. A wrapper around the kit's compiled PSP model that reported its terminal voltages showed how: a Newton
+iteration throws a node by volts to kV, the model's junction terms overflow, and the solution turns to
+NaN. The models have no Newton limiting, and after a rejected step ngspice linearizes the OSDI devices at
+the last failed iterate rather than at the last accepted solution, so no smaller step recovers. One
+divergent Newton solve is therefore fatal, and the fix is to keep every solve close to the last solution.
+Four faults did not.
+
+- The clock generator's 5 nA linear ramps crossed plain inverters inside one time step, and a whole
+  cascade of gates had to flip in one solve. Positive feedback on the ramp (a PMOS pulled up by the
+  inverter, or a Schmitt trigger) stopped too: over a long step the regenerative loop has two
+  solutions, and in one run the non-overlap ramp jumped to its other state in a single 34 ns step. The
+  clock generator now charges each delay capacitor through a long PMOS in triode, so the ramp bends over
+  near its threshold and the step control sees the crossing coming, and its logic is long-channel with
+  10 fF on each node, so that no edge is faster than a few ns.
+- ngspice 45's pulse source misses some of its own edges as breakpoints (16 of 196 rising edges in a
+  test deck, with or without a delay), so a 10 ns clock edge landed inside a 0.2 us step. Every clock
+  that a bench drives is now a piecewise-linear source with each edge listed: the chain runner writes
+  the clk source, and scripts/write_bench_clocks.py writes the bench phases. With that alone the HPF
+  step bench ran all eight mismatch samples at typ, where three of eight had stopped.
+- In power-down the switched plates and the disabled OTAs have no DC path, so the operating point
+  failed and left NaN behind. The chain starts from zero with uic and ramps its supplies over 10 us.
+- Large steps while an OTA wakes. With a 5 us or 20 us maximum step every run stopped within 30 cycles
+  of wake, as the S/H or the HPF started; with 2 us, one run in two; with 1 us and the default
+  truncation tolerance of 7, the slow_cold runs stopped at the HPF's wake. The chain runs with a 1 us
+  maximum step and the tolerance of 1 that d_cosim sets, which costs CPU time (see the README).

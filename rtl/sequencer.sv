@@ -5,7 +5,7 @@ module sequencer #(
     parameter int SH_DELAY     = 4,   // en_bias to en_sh
     parameter int HPF_DELAY    = 4,   // en_sh to en_hpf, hpf_rst and hpf_fast
     parameter int RESET_CYCLES = 4,   // hpf_rst high time
-    parameter int FAST_CYCLES  = 40,  // hpf_rst fall to hpf_fast fall
+    parameter int FAST_CYCLES  = 130, // hpf_rst fall to hpf_fast fall, 2.6 fast time constants
     parameter int LPF_DELAY    = 2,   // hpf_fast fall to en_lpf
     parameter int READY_DELAY  = 2    // en_lpf to ready
 ) (

@@ -32,7 +32,8 @@ HIGH_TONE_HZ = 200.0
 PAIR_AMPLITUDE_V = 2.5e-3
 PAIR_CYCLES = (450, 700)     # 100 ms
 
-# name the columns
+# name the wave file of each run folder and its columns
+WAVE_FILE = "chain.txt"
 RUN_A_COLUMNS = ("outp", "outn", "idda", "iddd", "iiref")
 RUN_B_COLUMNS = ("outp", "outn")
 
@@ -75,9 +76,9 @@ def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         # read both runs
-        run_a = read_waves(folder / "chain_a.txt", RUN_A_COLUMNS)
+        run_a = read_waves(folder / "a" / WAVE_FILE, RUN_A_COLUMNS)
         say(f"read {run_a.source}, {run_a['time'].size} points to {run_a['time'][-1]:.4g} s")
-        run_b = read_waves(folder / "chain_b.txt", RUN_B_COLUMNS)
+        run_b = read_waves(folder / "b" / WAVE_FILE, RUN_B_COLUMNS)
         say(f"read {run_b.source}, {run_b['time'].size} points to {run_b['time'][-1]:.4g} s")
 
         # average the supplies

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from tacvel.cpu import CpuFileError, cpu_seconds  # noqa: E402
 from tacvel.measure import MeasureError, corner_hz, decay_fit  # noqa: E402
 from tacvel.waves import WaveError, cycle_samples, read_waves  # noqa: E402
 
@@ -20,7 +21,10 @@ FIRST_CYCLE = 11
 FIT_CYCLES = 250
 NEAR_ZERO_FRACTION = 0.01    # smallest |d| allowed, as a fraction of the largest
 
+# name the files that the deck writes
+WAVE_FILES = ("hpstep_a.txt", "hpstep_b.txt")
 COLUMNS = ("outp", "outn")
+CPU_FILE = "hpstep_cpu.txt"  # ngspice's line of /proc/PID/stat after both runs
 
 
 def say(message):
@@ -28,23 +32,34 @@ def say(message):
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    if len(argv) > 1:
+        folder = Path(argv[1])
+    elif "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        say("error: give the run folder, or run this through signoff, which sets $SIGNOFF_DIR")
+        return 2
     stop = FIRST_CYCLE + FIT_CYCLES
     try:
         # sample both runs
-        outputs = []
-        for name in ("hpstep_a.txt", "hpstep_b.txt"):
+        outputs, simulated_cycles = [], 0.0
+        for name in WAVE_FILES:
             run = read_waves(folder / name, COLUMNS)
             say(f"read {run.source}, {run['time'].size} points to {run['time'][-1]:.4g} s")
             outputs.append(cycle_samples(run, run["outp"] - run["outn"], FIRST_CYCLE, stop,
                                          PERIOD_S, SAMPLE_DELAY_S))
+            simulated_cycles += run["time"][-1] / PERIOD_S
+
+        # divide the CPU time by the cycles of both runs
+        seconds = cpu_seconds(folder / CPU_FILE)
+        say(f"read {folder / CPU_FILE}, {seconds:.1f} CPU s for {simulated_cycles:.0f} cycles")
 
         # fit the decay of the difference
         difference = outputs[0] - outputs[1]
         say(f"fitting ln|d| over cycles {FIRST_CYCLE} .. {stop - 1}")
         decay, sample_error = decay_fit(difference, NEAR_ZERO_FRACTION, FIRST_CYCLE)
         fc = corner_hz(decay, CLOCK_HZ)
-    except WaveError as error:
+    except (WaveError, CpuFileError) as error:
         say(f"error: {error}")
         return 1
     except MeasureError as error:
@@ -54,6 +69,7 @@ def main(argv):
     print(f"fc_hz = {fc:.6g}")
     print(f"decay_per_cycle = {decay:.9f}")
     print(f"sample_error_uv = {sample_error * 1e6:.4g}")
+    print(f"cpu_s_per_cycle = {seconds / simulated_cycles:.4g}")
     return 0
 
 

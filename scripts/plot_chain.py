@@ -22,7 +22,7 @@ def main(argv):
 
     # read both runs
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=110)
-    for name, label in (("chain_a.txt", "run A: 20 mV DC, then tones"), ("chain_b.txt", "run B: 0 V")):
+    for name, label in (("a/chain.txt", "run A: 20 mV DC, then tones"), ("b/chain.txt", "run B: 0 V")):
         run = read_waves(folder / name, ("outp", "outn"))
         print(f"plot_chain: {name}, {run['time'].size} points", file=sys.stderr)
         axis.plot(run["time"] / PERIOD_S, (run["outp"] - run["outn"]) * 1e3, linewidth=0.6, label=label)

@@ -66,7 +66,7 @@ THIRD_DBC = -46.0
 
 
 def chain_case(folder, stop_a=700, settled=True):
-    """Runs A and B built from the script's own table, with known figures."""
+    """Runs A and B, in the run folders a and b, built from the script's own table, with known figures."""
     wake = CHAIN.WAKE_CYCLE
     cycles = np.arange(stop_a)
     times = cycles * T + CHAIN.SAMPLE_DELAY_S
@@ -91,16 +91,19 @@ def chain_case(folder, stop_a=700, settled=True):
     idda = np.where(awake, 200e-9, 5e-9)
     idda[wake] = 2e-6
     currents = {"idda": idda, "iddd": np.where(awake, 40e-9, 1e-9), "iiref": np.full(stop_a, 10e-9)}
-    write_run(folder / "chain_a.txt", output, output / 50 + 0.1, currents)
+    (folder / "a").mkdir(exist_ok=True)
+    write_run(folder / "a" / CHAIN.WAVE_FILE, output, output / 50 + 0.1, currents)
 
     # run B: zero input, alternating 1 mV about the offset
     cycles_b = np.arange(322)
     output_b = np.where(cycles_b >= wake, OFFSET_V + 1e-3 * (-1) ** cycles_b, 0.35)
-    write_run(folder / "chain_b.txt", output_b, -output_b)
+    (folder / "b").mkdir(exist_ok=True)
+    write_run(folder / "b" / CHAIN.WAVE_FILE, output_b, -output_b)
 
 
 def test_chain_figures_from_known_runs(tmp_path):
     """Every chain figure reads its known value: power-down, settling, supply, gains, THD, droop."""
+    print("measuring known chain runs in a/ and b/")
     chain_case(tmp_path)
     result, figures = run_post("chain_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -115,6 +118,7 @@ def test_chain_figures_from_known_runs(tmp_path):
 
 def test_chain_reads_signoff_folder(tmp_path):
     """Without an argument the script reads $SIGNOFF_DIR."""
+    print("reading the chain runs from $SIGNOFF_DIR")
     chain_case(tmp_path)
     result, figures = run_post("chain_post.py", environment={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
@@ -123,6 +127,7 @@ def test_chain_reads_signoff_folder(tmp_path):
 
 def test_chain_unsettled_leaves_out_only_settle(tmp_path):
     """A run still 20 mV off at cycle 319 prints no settle figure, the others, and exits 0."""
+    print("measuring a run A that never settles")
     chain_case(tmp_path, settled=False)
     result, figures = run_post("chain_post.py", tmp_path)
     assert result.returncode == 0
@@ -132,15 +137,18 @@ def test_chain_unsettled_leaves_out_only_settle(tmp_path):
     assert len(figures) == 6
 
 
+def replace_in(path, old, new):
+    path.write_text(path.read_text().replace(old, new, 1))
+
+
 @pytest.mark.parametrize("damage, message", [
-    (lambda folder: (folder / "chain_b.txt").unlink(), "chain_b.txt: file not found"),
-    (lambda folder: (folder / "chain_a.txt").write_text(
-        (folder / "chain_a.txt").read_text().replace("iddd", "iddx", 1)), "missing column 'iddd'"),
-    (lambda folder: (folder / "chain_a.txt").write_text(
-        (folder / "chain_a.txt").read_text().replace("e-01", "e-0l", 1)), "not a number"),
+    (lambda folder: (folder / "b" / "chain.txt").unlink(), "b/chain.txt: file not found"),
+    (lambda folder: replace_in(folder / "a" / "chain.txt", "iddd", "iddx"), "missing column 'iddd'"),
+    (lambda folder: replace_in(folder / "a" / "chain.txt", "e-01", "e-0l"), "not a number"),
 ])
 def test_chain_fails_on_missing_or_garbled_file(tmp_path, damage, message):
     """A missing file, a missing column or a garbled line exits non-zero and prints no figure."""
+    print(f"damaging a chain run: expecting '{message}'")
     chain_case(tmp_path)
     damage(tmp_path)
     result, figures = run_post("chain_post.py", tmp_path)
@@ -151,6 +159,7 @@ def test_chain_fails_on_missing_or_garbled_file(tmp_path, damage, message):
 
 def test_chain_fails_on_short_run(tmp_path):
     """A run A that ends at cycle 600 cannot be sampled to cycle 699 and exits non-zero."""
+    print("measuring a run A that ends at cycle 600")
     chain_case(tmp_path, stop_a=600)
     result, figures = run_post("chain_post.py", tmp_path)
     assert result.returncode != 0
@@ -159,8 +168,17 @@ def test_chain_fails_on_short_run(tmp_path):
 
 # hpstep
 
+CPU_TICKS = 52200    # 522 s of user and system time, at 100 ticks a second
+
+
+def stat_line(name="ngspice", user_ticks=CPU_TICKS - 1200, system_ticks=1200):
+    """A /proc/PID/stat line with the given command name and CPU ticks in fields 14 and 15."""
+    fields = ["R", "1", "1", "1", "0", "-1", "4194304", "2144", "0", "1", "0", str(user_ticks), str(system_ticks)]
+    return f"4242 ({name}) " + " ".join(fields + ["0"] * 39) + "\n"
+
+
 def hpstep_case(folder, corner_hz=0.159, error_v=5e-6, swapped=False, crossing=False):
-    """Runs with and without a 100 mV step at cycle 10 whose difference decays at corner_hz."""
+    """Runs with and without a 100 mV step at cycle 10 whose difference decays at corner_hz, and a CPU file."""
     cycles = np.arange(270)
     rate = math.exp(-2 * math.pi * corner_hz / HPSTEP.CLOCK_HZ)
     base = 2e-3 + 1e-4 * np.cos(cycles)
@@ -171,21 +189,45 @@ def hpstep_case(folder, corner_hz=0.159, error_v=5e-6, swapped=False, crossing=F
     first, second = (base, stepped) if swapped else (stepped, base)
     write_run(folder / "hpstep_a.txt", first, first / 50)
     write_run(folder / "hpstep_b.txt", second, second / 50)
+    (folder / HPSTEP.CPU_FILE).write_text(stat_line())
     return rate
 
 
 def test_hpstep_known_corner(tmp_path):
     """A 0.159 Hz decay gives fc within 0.5%, its decay per cycle, and a 5 uV sample error."""
+    print("fitting a 0.159 Hz decay")
     rate = hpstep_case(tmp_path)
     result, figures = run_post("hpstep_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["fc_hz"] == pytest.approx(0.159, rel=5e-3)
     assert figures["decay_per_cycle"] == pytest.approx(rate, abs=2e-6)
     assert figures["sample_error_uv"] == pytest.approx(5.0, rel=0.1)
+    seconds = CPU_TICKS / os.sysconf("SC_CLK_TCK")
+    assert figures["cpu_s_per_cycle"] == pytest.approx(seconds / (2 * 270), rel=1e-3)
+
+
+def test_hpstep_reads_signoff_folder(tmp_path):
+    """Without an argument the script reads $SIGNOFF_DIR, where signoff runs the deck."""
+    print("reading the runs from $SIGNOFF_DIR")
+    hpstep_case(tmp_path)
+    result, figures = run_post("hpstep_post.py", environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"fc_hz", "decay_per_cycle", "sample_error_uv", "cpu_s_per_cycle"}
+
+
+def test_hpstep_needs_a_folder():
+    """With neither an argument nor $SIGNOFF_DIR the script exits non-zero."""
+    print("running without a folder")
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "hpstep_post.py")], cwd=ROOT,
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_hpstep_corner_tracks_decay(tmp_path):
     """Corners of 0.1 Hz and 0.3 Hz read back, so fc is neither fixed nor off by a factor."""
+    print("fitting decays of 0.1 Hz and 0.3 Hz")
     for corner in (0.1, 0.3):
         hpstep_case(tmp_path, corner_hz=corner, error_v=0.0)
         result, figures = run_post("hpstep_post.py", tmp_path)
@@ -194,6 +236,7 @@ def test_hpstep_corner_tracks_decay(tmp_path):
 
 def test_hpstep_swapped_runs_same_corner(tmp_path):
     """Swapping the runs flips the sign of d but not the corner."""
+    print("fitting swapped runs")
     hpstep_case(tmp_path, error_v=0.0, swapped=True)
     result, figures = run_post("hpstep_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -202,6 +245,7 @@ def test_hpstep_swapped_runs_same_corner(tmp_path):
 
 def test_hpstep_refuses_crossing(tmp_path):
     """A difference that crosses zero in the window exits non-zero with no figure."""
+    print("fitting a difference that crosses zero")
     hpstep_case(tmp_path, crossing=True)
     result, figures = run_post("hpstep_post.py", tmp_path)
     assert result.returncode != 0
@@ -211,8 +255,26 @@ def test_hpstep_refuses_crossing(tmp_path):
 
 def test_hpstep_fails_on_missing_file(tmp_path):
     """A missing run exits non-zero naming the file."""
+    print("measuring without run B")
     hpstep_case(tmp_path)
     (tmp_path / "hpstep_b.txt").unlink()
     result, figures = run_post("hpstep_post.py", tmp_path)
     assert result.returncode != 0
     assert "hpstep_b.txt: file not found" in result.stderr
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "hpstep_cpu.txt: file not found"),
+    (lambda path: path.write_text(stat_line(name="sh")), "not the stat line of an ngspice process"),
+    (lambda path: path.write_text("4242 (ngspice) R 1 1\n"), "no CPU times"),
+    (lambda path: path.write_text(stat_line(user_ticks="x")), "no CPU times"),
+])
+def test_hpstep_fails_on_missing_or_garbled_cpu_file(tmp_path, damage, message):
+    """A missing CPU file, another process's line or a short line exits non-zero with no figure."""
+    print(f"damaging the CPU file: expecting '{message}'")
+    hpstep_case(tmp_path)
+    damage(tmp_path / HPSTEP.CPU_FILE)
+    result, figures = run_post("hpstep_post.py", tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert figures == {}

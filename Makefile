@@ -2,14 +2,22 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/tacvel.toml
 CORNER ?= typ
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build test chain signoff clean
+.PHONY: all build test chain sim clocks c2check signoff clean
 all: build
 
 include mk/sequencer.mk
 
 # build what the benches load
-build: build/sequencer.vvp
+build: build/sequencer.vvp $(VENV)/ready
+
+# install the Python packages that the scripts import
+$(VENV)/ready:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
 
 # run the tests, as CI does
 test: build
@@ -23,6 +31,17 @@ chain: build
 # run one bench at one corner: make sim BENCH=hpstep CORNER=fast_hot
 sim: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# write the bench clocks
+clocks: $(VENV)/ready
+	python3 scripts/write_bench_clocks.py
+
+# check the C2 noise term against a seeded transient run, and record it
+C2CHECK_LOG := build/signoff/c2noise.sim.c2noise/spec/c2noise/typ/command.log
+c2check: build
+	$(SIGNOFF) sim checks/c2noise.toml c2noise --corner typ
+	{ echo "# C2 noise check at typ, schematic; written by make c2check from $(C2CHECK_LOG)"; \
+	  cat $(C2CHECK_LOG); } > runs/c2_noise_check.txt
 
 # sign off every configuration
 signoff: build

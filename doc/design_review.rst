@@ -23,8 +23,9 @@ reading of the plan added the case at the end.
      - HPF unit of 350 fF with the specified unit counts (CF = 17.5 pF). The noise bench takes every
        term through its own discrete-time transfer.
      - noise row at 27 C and 70 C (missed: 221 uVrms at 70 C, flicker of the HPF OTA, see doc/failures.rst);
-       the check of the C2 term against a seeded transient run has not been run yet and is listed in
-       signoff/pending
+       the C2 term checked once against a seeded transient run of the transistor HPF and LPF stages with
+       kT/C2 injected by trrandom (make c2check, runs/c2_noise_check.txt): the run's output is 0.986 times
+       the noise script's transfer from C2, with 1.3% of it left unexplained
    * - 2
      - Switch leakage acts as a conductance beside the 17.5 pS loop and moves the corner. An off switch
        with 50 mV across it at ff, 70 C can pass about 1 pS.

@@ -12,11 +12,12 @@ floating plate, the LPF's CIN2 and CR2, the S/H sample plates, the CMFB refresh 
 junction and gate-overlap capacitance alone, and each clock edge kicked it by a large part of the supply.
 Solver options (KLU, rshunt, tolerances) only moved the failure. Each such plate now carries a 5 fF wiring
 estimate to vssa, and the OTAs' refresh switches are plain lv NMOS on ph1 and ph2 (an earlier PMOS hold
-switch overlapped them at every ph1 edge). The chain bench still stopped within two cycles of wake, at a clock edge. There the bias and the clocks
-run while the OTAs are still off, and the switched capacitors pumped floating plates up to 1.4 V to 1.5 V
-(S/H hold nodes, HPF C2 plates), past the supply, so the switch junctions conducted forward. A disabled OTA
-now parks its outputs at vcm with an lv PMOS, which keeps the network at mid-supply, and the top cell
-carries 20 fF wire loads on clk, iref and every control line.
+switch overlapped them at every ph1 edge). The chain bench still stopped within two cycles of wake, at a
+clock edge. There the bias and the clocks run while the OTAs are still off, and the switched capacitors
+pumped floating plates up to 1.4 V to 1.5 V (S/H hold nodes, HPF C2 plates), past the supply, so the
+switch junctions conducted forward. A disabled OTA now parks its outputs at vcm with an lv PMOS, which
+keeps the network at mid-supply, and the top cell carries 20 fF wire loads on clk, iref and every control
+line.
 
 Common-mode charge dragged vcm at enable
 ---------------------------------------
@@ -37,10 +38,12 @@ flicker noise on C2 as well.
 
 HPF corner high at fast_hot
 ---------------------------
-The step bench (CI run of commit 8bd24b8, schematic) gives fc = 0.190 Hz at fast_hot against the 0.183 Hz limit (0.166 Hz at typ, 0.163 Hz at
-slow_cold). With the HPF OTA replaced by an ideal one of the same gm the corner is still 0.183 Hz, and it
-follows the ff transistor corner (0.178 Hz at ff and 27 C, 0.167 Hz at tt and 70 C), not the temperature
-or the MIM corner. So the excess comes from the switch network at ff, and is not yet found. This is open.
+The step bench (CI run of commit 8bd24b8, schematic) gives fc = 0.190 Hz at fast_hot against the 0.183 Hz
+limit (0.166 Hz at typ, 0.163 Hz at slow_cold). With the HPF OTA replaced by an ideal one of the same gm
+the corner is still 0.183 Hz, and it follows the ff transistor corner (0.178 Hz at ff and 27 C, 0.167 Hz
+at tt and 70 C), not the temperature or the MIM corner. The review of the first landing traced it to
+gate tunnelling current of the thin-oxide devices on the summing nodes, which is largest at ff. This is
+open; the fix comes with the chopped HPF OTA.
 
 HPF settling margin
 -------------------

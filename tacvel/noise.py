@@ -274,6 +274,20 @@ def noise_terms(temperature_k, sh=None, hpf=None, lpf=None, front=None, exclude=
     return {term: float(value) for term, value in terms.items()}
 
 
+def c2_response(front, held):
+    """q(n) for the differential volts held on C2 each cycle, through front.from_c2.
+
+    held[n] enters like a(n-1) in cycle n. The filter runs in the frequency domain, padded by 40 time
+    constants of the loss k, so the response of one sample has died out before it wraps.
+    """
+    held = np.asarray(held, dtype=float)
+    if held.ndim != 1 or held.size < 2 or not np.all(np.isfinite(held)):
+        raise NoiseError("C2 samples must be a finite sequence of two or more values")
+    length = held.size + int(np.ceil(40 / front.leak))
+    frequency = np.fft.rfftfreq(length, 1 / front.clock_hz)
+    return np.fft.irfft(np.fft.rfft(held, length) * front.from_c2(frequency), length)[:held.size]
+
+
 def read_spectrum(path):
     """Frequencies and input-referred PSD (V^2/Hz) from an ngspice .noise wrdata file."""
     waves = read_waves(path, ("inoise_spectrum",), scale="frequency")

@@ -25,13 +25,17 @@ class Waves(dict):
         return next(iter(self.values()))
 
 
-def read_waves(path, columns=(), scale="time"):
+def read_waves(path, columns=(), scale="time", tie=0.0):
     """Read an ngspice wrdata file into Waves, a dict of name -> numpy array.
 
     The file is written with `set wr_singlescale` and `set wr_vecnames`: one header line of
     names, the first being `scale`, then one row of floats per point. Every name in
     `columns` must be present and the scale must rise strictly. Anything else raises
     WaveError with the file name and the problem.
+
+    A row whose scale repeats the last kept row's to within `tie` is dropped. After about
+    0.5 s ngspice can cut its step at a breakpoint below the resolution of a double and
+    write the same time twice.
     """
     path = Path(path)
     if not path.is_file():
@@ -70,6 +74,16 @@ def read_waves(path, columns=(), scale="time"):
     if not rows:
         raise WaveError(f"{path}: header but no data rows")
     table = np.array(rows)
+
+    # drop repeated points
+    if tie > 0:
+        keep, last = np.ones(len(table), dtype=bool), table[0, 0]
+        for index in range(1, len(table)):
+            if 0 <= last - table[index, 0] <= tie:
+                keep[index] = False
+            else:
+                last = table[index, 0]
+        table = table[keep]
 
     # check the scale rises
     steps = np.diff(table[:, 0])

@@ -62,6 +62,16 @@ def test_bad_file_fails_with_name_and_reason(name, columns, message):
     assert message in str(caught.value)
 
 
+def test_repeated_time_dropped_within_tie(tmp_path):
+    waves = read_waves(CASES / "wave_time_repeats.txt", ("outp",), tie=1e-15)
+    assert list(waves["time"]) == [0.0, 1e-4]
+    assert list(waves["outp"]) == [0.60, 0.61]
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text(" time outp\n 0 1\n 2e-4 2\n 1e-4 3\n")
+    with pytest.raises(WaveError, match="time does not increase at data row 3"):
+        read_waves(backwards, ("outp",), tie=1e-15)
+
+
 def test_wrong_scale_name_fails():
     """A noise file read as a transient one fails on its first column."""
     with pytest.raises(WaveError, match="expected 'frequency'"):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tacvel.noise import (BOLTZMANN, FrontEnd, NoiseError, folded_variance, noise_terms, read_spectrum,
+from tacvel.noise import (BOLTZMANN, FrontEnd, NoiseError, c2_response, folded_variance, noise_terms, read_spectrum,
                           white_in_band)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -207,3 +207,29 @@ def test_cli_fails_on_missing_or_garbled_file(tmp_path):
         assert result.returncode != 0
         assert bad.name in result.stderr
         assert "vn_uvrms" not in result.stdout
+
+
+def test_c2_response_follows_the_difference_equations():
+    # one volt held on C2 in cycle 3: y steps by -C2/(CF + C1) one cycle later, then decays by 1 - k
+    front = FrontEnd()
+    held = np.zeros(400)
+    held[3] = 1.0
+    q = c2_response(front, held)
+    step = front.c2 / (front.cf + front.c1)
+    pole = front.cf2 / (front.cf2 + front.cr2)
+    gain = front.cin2 / (front.cf2 + front.cr2)
+    y = np.zeros(held.size)
+    expected = np.zeros(held.size)
+    for n in range(1, held.size):
+        y[n] = (1 - front.leak) * y[n - 1] - step * held[n - 1]
+        expected[n] = pole * expected[n - 1] + gain * y[n]
+    assert np.allclose(q, expected, atol=1e-9 * step * gain)
+    assert q[4] == pytest.approx(-step * gain, rel=1e-6)
+    assert q[3] == pytest.approx(0, abs=1e-12)
+
+
+def test_c2_response_rejects_a_bad_sequence():
+    with pytest.raises(NoiseError, match="finite sequence"):
+        c2_response(FrontEnd(), [1.0])
+    with pytest.raises(NoiseError, match="finite sequence"):
+        c2_response(FrontEnd(), [0.0, float("nan"), 1.0])

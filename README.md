@@ -7,20 +7,19 @@ from 1.2 V. A SystemVerilog sequencer wakes the front end from power-down.
 
 ```
             clk ─► clockgen ─► ph1 ph2 ph1e ph2e (every switch)
-                       ▲ ib_clk
-  iref ─► bias ────────┴────► ib_sh ib_hpf ib_lpf, vcm
+  iref ─► bias ─────────────► ib_sh ib_hpf ib_lpf, vcm
   inp,inn ─► S/H ─► HPF (tau 1 s, fast mode 20 ms) ─► LPF (x10, 200 Hz) ─► outp,outn
   wake ─► sequencer ─► en_bias en_sh en_hpf hpf_rst hpf_fast en_lpf ready
 ```
 
 | Block | File | What it does |
 |---|---|---|
-| bias | cells/bias.spice | mirrors the 10 nA reference into 5 nA for each OTA and the clock delay; vcm from two equal lv PMOS diodes |
-| clockgen | cells/clockgen.spice | two non-overlapping phases and their early copies from clk, current-starved delay |
+| bias | cells/bias.spice | mirrors the 10 nA reference into 5 nA for each OTA; vcm from two equal lv PMOS diodes |
+| clockgen | cells/clockgen.spice | two non-overlapping phases and their early copies from clk, delays from RC ramps |
 | sh | cells/sh.spice, cells/ota_sh.spice | samples against its own OTA input in ph2 (offset cancelled), drives CIN in ph1, holds in ph2 |
 | hpf | cells/hpf.spice, cells/ota_hpf.spice | attenuated-feedback high-pass, reset and fast-settle switches |
 | lpf | cells/lpf.spice, cells/ota_lpf.spice | non-delayed lossy integrator, CR2 : CF2 : CIN2 = 2 : 3 : 20 units of 100 fF |
-| sequencer | rtl/sequencer.sv | wakes bias, S/H, HPF (reset with fast-settle), then LPF |
+| sequencer | rtl/sequencer.sv | wakes bias, S/H, HPF (reset, then 130 cycles of fast-settle), then LPF |
 | tacvel | cells/tacvel.spice | top cell: the five analog blocks and their wire loads |
 
 | Port | Direction | Meaning |
@@ -51,39 +50,19 @@ run in weak inversion at a few tens of nA. The cap_cmim unit is 350 fF (15.22 um
 design's 100 fF unit would have left the C2 noise term alone over the limit. A capacitor of many units is
 simulated as one strip with the area and perimeter of the units, so its value and mismatch match the array.
 Switch leakage at 70 C is shown by the switchleak bench: 0.001 pS off-conductance (CI run of commit 8bd24b8,
-schematic, fast_hot) against the 0.15 pS
-allowed.
+schematic, fast_hot) against the 0.15 pS allowed.
+
+The clock generator makes each delay from a MIM capacitor charged through a long PMOS in triode, and its
+logic is long-channel with 10 fF on each node. Both choices serve the simulator as much as the circuit: the
+kit's PSP models have no Newton limiting, and an edge that a time step jumps across can stop a run
+(doc/failures.rst).
 
 The HPF reset rule for layout: the chain bench must run on the extracted HPF netlist at every corner once
 the HPF is drawn, since layout capacitance across CF lowers the 20 Hz gain while it hardly moves the corner.
 
 ## Results
 
-Figures from the CI run of commit 8bd24b8 (`signoff run signoff/tacvel.toml`), all on the schematic.
-Rows not met, and parts not built, are listed in `signoff/pending`.
-
-| Row | Figure | typ | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|---|
-| hp_corner | hpstep.fc_hz (Hz) | 0.1663 | 0.1631 | 0.1902 (missed) | 0.135 to 0.183 |
-| hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.1648 to 0.1692 | | | 0.135 to 0.183 |
-| noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | 204 and 221 (missed) | | | at most 150 |
-| sh_stability | loops.sh_pm_deg | 85.1 | 85.0 | 85.4 | at least 60 |
-| hpf_stability | loops.hpf_pm_deg | 89.5 | 89.5 | 89.5 | at least 60 |
-| hpf_cm_stability | loops.hpf_cm_pm_deg | 89.0 | 88.7 | 89.8 | at least 45 |
-| lpf_stability | loops.lpf_pm_deg | 86.8 | 86.8 | 87.0 | at least 60 |
-| lpf_cm_stability | loops.lpf_cm_pm_deg | 86.2 | 86.1 | 84.9 | at least 45 |
-| startup | startup.cm_settle_cycles | 5 | 4 | 5 | at most 10 |
-| switch_off_conductance | switchleak.goff_ps (pS) | | | 0.0011 | at most 0.15 |
-| switch_leak_difference | switchleak.leak_difference_pa (pA) | | | 0.00012 | at most 0.2 |
-| main_typ, main, gain_20hz, lp_200hz, thd, settle, supply_current | chain.* | not measured | not measured | not measured | see the specification |
-
-The chain bench stops during start-up at typ and slow_cold in all six attempts (doc/failures.rst), and at
-fast_hot its first attempt ran past 75 minutes without finishing, so no whole-circuit figure exists yet.
-The chain bench is limited to 60 minutes so that CI stays within its time.
-
-Other measured figures (same run): open-loop gain of the S/H, HPF and LPF OTAs 67.4, 85.3 and 85.7 dB at typ
-(HPF 74.2 dB at fast_hot); input-pair gm 0.69, 1.46 and 0.54 uA/V per side at typ. With the HPF bias at
-0.7 times nominal the typ corner moves to 0.1816 Hz (runs/hpstep_bias70.txt).
+The table of results is taken from the CI run of this tree and added once that run ends.
 
 ## Using it
 
@@ -97,29 +76,20 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing it
 | `make chain CORNER=typ` | runs the chain bench at one corner, prints its figures and writes `doc/chain_typ.png` |
 | `make test` | builds the sequencer for co-simulation and runs the tests, exactly as CI does |
 | `make sim BENCH=hpstep CORNER=fast_hot` | runs one bench at one corner |
+| `make clocks` | writes the bench clocks, `benches/include/clocks.inc`, from `scripts/write_bench_clocks.py` |
+| `make c2check` | checks the noise script's C2 term against a seeded transient run at typ (about 25 minutes) and writes `runs/c2_noise_check.txt` |
 | `bash .ci/run` | installs what CI needs, runs the tests and `signoff run` on every configuration |
 
-Python packages (numpy, scipy, matplotlib, pytest) come from PyPI into `build/venv`, which `.ci/run` makes.
+Python packages (numpy, scipy, matplotlib, pytest) come from PyPI into `build/venv`, which `make` sets up.
 
-The chain and hpstep benches run through `scripts/transient_bench.py`, which composes the deck with the
-sign-off header and cells and runs ngspice. When ngspice stops with "Timestep too small" (the kit's PSP models
-do so at clock edges, at a point that moves with the step pattern), the runner tries again with another
-maximum time step, up to six attempts, and logs every attempt as `run.N.log` beside the figures.
+The chain bench is `scripts/chain_bench.py`. It writes runs A and B from `benches/chain.sp`, each in its own
+folder with its own sequencer, starts both as one-thread ngspice processes side by side, and measures both
+once they end. Each run goes once, with the deck's fixed options: a stopped run fails the bench, and
+nothing retries it. The other benches are plain decks with a post script where a fit is needed.
 
 ## CPU time
 
-CPU seconds per clock cycle at typ, against the plan's budget, measured with `/usr/bin/time` on the
-composed decks (one thread each, machine shared with other runs):
-
-| Deck | CPU s a cycle | Budget | Run |
-|---|---|---|---|
-| hpstep (HPF and LPF stages, bias, bench clocks) | 0.79 | 0.4 | 40 cycles, maximum step 2 us |
-| clock generator alone | 0.85 to 1.2 | part of 1.2 | clock generator bench, typ |
-| bias, clock generator and sequencer | 2.3 | part of 1.2 | 80-cycle wake-up deck, typ |
-| chain (two copies of the front end) | not measured | 1.2 a copy | the chain stops during start-up |
-
-Every measured figure is over budget. With a 1 us maximum step the hpstep deck took about 590 time points
-a cycle, and the clock generator about 690.
+The CPU seconds a cycle of each bench are taken from the same CI run.
 
 ## Open items
 

@@ -79,3 +79,10 @@ Four faults did not.
   of wake, as the S/H or the HPF started; with 2 us, one run in two; with 1 us and the default
   truncation tolerance of 7, the slow_cold runs stopped at the HPF's wake. The chain runs with a 1 us
   maximum step and the tolerance of 1 that d_cosim sets, which costs CPU time (see the README).
+
+Clock rows stopped on a missing supply
+--------------------------------------
+The CI run of commit 597166e stopped the rows clock_nonoverlap and clock_early_lead before simulating
+them: every corner sets vdd, and the clockgen bench never uses it, since the clock generator runs from
+vddd alone. Both rows now give that as their reason. The same error had failed the CI run of commit
+4d8541c.

@@ -62,7 +62,44 @@ the HPF is drawn, since layout capacitance across CF lowers the 20 Hz gain while
 
 ## Results
 
-The table of results is taken from the CI run of this tree and added once that run ends.
+Figures from the CI run of commit 597166e (`.ci/run` in a fresh clone, `signoff run
+signoff/tacvel.toml`, spec/values.csv), all on the schematic, except the two clock rows: that run stopped
+them on a configuration error before simulating them (the rows now give their reason), and their figures
+come from `make sim BENCH=clockgen CORNER=...` on the same cells. Rows not met, and parts not built, are
+listed in `signoff/pending`.
+
+| Row | Figure | typ | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|
+| main_typ, main | chain.gain_50hz_db (dB) | 19.68 | 19.69 | 19.58 | 19 to 21 |
+| gain_20hz | chain.gain_20hz_db (dB) | 19.89 | 19.90 | 19.79 | 19.5 to 20.5 |
+| lp_200hz | chain.droop_200hz_db (dB) | -2.844 | -2.844 | -2.836 | -4 to -2 |
+| thd | chain.thd_dbc (dBc) | -75.5 | -75.9 | -74.5 | at most -40 |
+| settle | chain.settle_cycles | 0 | 0 | 0 | at most 250 |
+| supply_current | chain.idd_na (nA) | 280.8 | (273.5) | (362.4) | at most 400 at typ |
+| powerdown_current (stretch) | chain.ipd_na (nA) | 0.13 | 0.02 | 3.98 | at most 20 |
+| hp_corner | hpstep.fc_hz (Hz) | 0.1663 | 0.1631 | 0.1902 (missed) | 0.135 to 0.183 |
+| hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.1652 to 0.1675 | | | 0.135 to 0.183 |
+| noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | 204 and 221 (missed) | | | at most 150 |
+| sh_stability | loops.sh_pm_deg | 85.1 | 85.0 | 85.4 | at least 60 |
+| hpf_stability | loops.hpf_pm_deg | 89.5 | 89.5 | 89.5 | at least 60 |
+| hpf_cm_stability | loops.hpf_cm_pm_deg | 89.0 | 88.7 | 89.8 | at least 45 |
+| lpf_stability | loops.lpf_pm_deg | 86.8 | 86.8 | 87.0 | at least 60 |
+| lpf_cm_stability | loops.lpf_cm_pm_deg | 86.2 | 86.1 | 84.9 | at least 45 |
+| startup | startup.cm_settle_cycles | 5 | 4 | 5 | at most 10 |
+| switch_off_conductance | switchleak.goff_ps (pS) | | | 0.0011 | at most 0.15 |
+| switch_leak_difference | switchleak.leak_difference_pa (pA) | | | 0.00012 | at most 0.2 |
+| clock_nonoverlap | clockgen.nonoverlap_us (us) | 0.81 | 1.08 | 0.67 | at least 0.5 |
+| clock_early_lead | clockgen.early_lead_us (us) | 0.47 | 0.63 | 0.38 | at least 0.3 |
+
+Supply figures in brackets are printed at the other corners; the specification holds supply current at
+typ only. The chain has no mismatch, so its differential offset is zero by symmetry, and with the 130-cycle
+fast-settle window the output stays within 0.2 mV (typ) to 1.9 mV (slow_cold) of that offset from wake on:
+the settle figure is 0 cycles because the output never leaves the 10 mV band.
+
+The noise script's C2 term was checked once against a seeded transient run of the transistor HPF and LPF
+stages with kT/C2 injected by trrandom (`make c2check`, runs/c2_noise_check.txt): the run's output is 0.986
+times the script's transfer from C2, with 1.3% of it unexplained, so the term reads 107.7 uVrms at 27 C in
+place of 109.3.
 
 ## Using it
 
@@ -89,7 +126,19 @@ nothing retries it. The other benches are plain decks with a post script where a
 
 ## CPU time
 
-The CPU seconds a cycle of each bench are taken from the same CI run.
+CPU seconds per clock cycle, as the benches print them (one thread each, with the other corners' runs
+beside them on the 8 cores):
+
+| Bench | typ | slow_cold | fast_hot | Budget | Run |
+|---|---|---|---|---|---|
+| chain, run A (700 cycles) | 5.21 | 5.36 | 4.87 | 1.2 a copy | CI run of commit 597166e |
+| chain, run B (320 cycles) | 5.29 | 5.49 | 4.97 | 1.2 a copy | CI run of commit 597166e |
+| hpstep (HPF and LPF stages, bias) | 0.66 | 0.64 | 0.67 | 0.4 | CI run of commit 597166e |
+| clock generator alone | 0.55 | 0.56 | 0.50 | part of 1.2 | `make sim BENCH=clockgen` |
+
+Every figure is over budget (cpu_budget in `signoff/pending`). The chain needs a 1 us maximum step and
+d_cosim's truncation tolerance of 1 to get through the OTAs' wake (doc/failures.rst), and the two runs
+side by side take about 62 minutes of wall time a corner.
 
 ## Open items
 

@@ -62,11 +62,9 @@ the HPF is drawn, since layout capacitance across CF lowers the 20 Hz gain while
 
 ## Results
 
-Figures from the CI run of commit 597166e (`.ci/run` in a fresh clone, `signoff run
-signoff/tacvel.toml`, spec/values.csv), all on the schematic, except the two clock rows: that run stopped
-them on a configuration error before simulating them (the rows now give their reason), and their figures
-come from `make sim BENCH=clockgen CORNER=...` on the same cells. Rows not met, and parts not built, are
-listed in `signoff/pending`.
+Figures from the CI run of commit 6d2a10f (`.ci/run` in a fresh clone with an empty HOME, `signoff run
+signoff/tacvel.toml`, spec/values.csv; verdict SIGNOFF OPEN), all on the schematic. Rows not met, and parts
+not built, are listed in `signoff/pending`.
 
 | Row | Figure | typ | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
@@ -90,6 +88,12 @@ listed in `signoff/pending`.
 | switch_leak_difference | switchleak.leak_difference_pa (pA) | | | 0.00012 | at most 0.2 |
 | clock_nonoverlap | clockgen.nonoverlap_us (us) | 0.81 | 1.08 | 0.67 | at least 0.5 |
 | clock_early_lead | clockgen.early_lead_us (us) | 0.47 | 0.63 | 0.38 | at least 0.3 |
+
+![Differential output of the chain bench at typ](doc/chain_typ.png)
+
+The differential output of both chain runs at typ, from the CI run of commit 6d2a10f (schematic), drawn by
+`scripts/plot_chain.py`: wake at cycle 20, 20 mV DC held until cycle 320, the 40 mVpp 50 Hz tone, then the
+20 Hz and 200 Hz pair.
 
 Supply figures in brackets are printed at the other corners; the specification holds supply current at
 typ only. The chain has no mismatch, so its differential offset is zero by symmetry, and with the 130-cycle
@@ -131,14 +135,14 @@ beside them on the 8 cores):
 
 | Bench | typ | slow_cold | fast_hot | Budget | Run |
 |---|---|---|---|---|---|
-| chain, run A (700 cycles) | 5.21 | 5.36 | 4.87 | 1.2 a copy | CI run of commit 597166e |
-| chain, run B (320 cycles) | 5.29 | 5.49 | 4.97 | 1.2 a copy | CI run of commit 597166e |
-| hpstep (HPF and LPF stages, bias) | 0.66 | 0.64 | 0.67 | 0.4 | CI run of commit 597166e |
-| clock generator alone | 0.55 | 0.56 | 0.50 | part of 1.2 | `make sim BENCH=clockgen` |
+| chain, run A (700 cycles) | 4.47 | 4.65 | 4.25 | 1.2 a copy | CI run of commit 6d2a10f |
+| chain, run B (320 cycles) | 4.33 | 4.49 | 4.14 | 1.2 a copy | CI run of commit 6d2a10f |
+| hpstep (HPF and LPF stages, bias) | 0.51 | 0.49 | 0.52 | 0.4 | CI run of commit 6d2a10f |
+| clock generator alone | 0.54 | 0.57 | 0.51 | part of 1.2 | CI run of commit 6d2a10f |
 
 Every figure is over budget (cpu_budget in `signoff/pending`). The chain needs a 1 us maximum step and
 d_cosim's truncation tolerance of 1 to get through the OTAs' wake (doc/failures.rst), and the two runs
-side by side take about 62 minutes of wall time a corner.
+side by side took about 58 minutes of wall time a corner in that run (CI wall time 3633 s).
 
 ## Open items
 

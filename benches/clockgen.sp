@@ -6,9 +6,8 @@ Vddd supply_d 0 {vddd}
 Vmeter_vddd supply_d vddd 0
 Vssd vssd 0 0
 
-* drive the clock through 1 kOhm with 10 ns edges, enable at cycle 2
-Vclk clock_source 0 pulse(0 {vddd} 0 10n 10n {period/2-10n} {period})
-Rclk clock_source clk 1k
+* drive the clock through 1 kOhm with 10 ns edges, every edge listed; enable at cycle 2
+.include benches/include/clk.inc
 Ven enable_source 0 pwl(0 0 {2*period+100u} 0 {2*period+100u+10n} {vddd})
 Ren enable_source en_bias 1k
 

@@ -63,5 +63,8 @@ let hpf = (v(high_p) + v(high_n)) / 2
 let lpf = (v(out_p) + v(out_n)) / 2
 let common = v(vcm)
 wrdata startup_high.txt sh hpf lpf common
+
+* record the CPU time of both runs for scripts/startup_post.py
+shell 'cat /proc/$$/stat > startup_cpu.txt'
 .endc
 .end

@@ -22,10 +22,11 @@ reading of the plan added the case at the end.
      - serious
      - HPF unit of 350 fF with the specified unit counts (CF = 17.5 pF). The noise bench takes every
        term through its own discrete-time transfer.
-     - noise row at 27 C and 70 C (missed: 221 uVrms at 70 C, flicker of the HPF OTA, see doc/failures.rst);
+     - noise row at 27 C and 70 C (missed: 221 uVrms at 70 C in the CI run of commit 6d2a10f, schematic,
+       flicker of the HPF OTA, see doc/failures.rst);
        the C2 term checked once against a seeded transient run of the transistor HPF and LPF stages with
-       kT/C2 injected by trrandom (make c2check, runs/c2_noise_check.txt): the run's output is 0.986 times
-       the noise script's transfer from C2, with 1.3% of it left unexplained
+       kT/C2 injected by trrandom (make c2check, runs/c2_noise_check.txt, schematic): the run's output is
+       0.986 times the noise script's transfer from C2, with 1.3% of it left unexplained
    * - 2
      - Switch leakage acts as a conductance beside the 17.5 pS loop and moves the corner. An off switch
        with 50 mV across it at ff, 70 C can pass about 1 pS.
@@ -115,12 +116,13 @@ means that the fix is planned but not built, and the row that covers it stays in
      - noise row; noise tests
    * - 13
      - Gate tunnelling current of lv devices on the summing nodes and outputs moves the corner at
-       fast_hot (0.166 Hz typ, 0.190 Hz fast_hot).
+       fast_hot (0.166 Hz typ, 0.190 Hz fast_hot; hpstep, CI run of commit 6d2a10f, schematic).
      - serious
      - Open: least thin-oxide gate area on those nodes; loaded gain row.
      - hp_corner at fast_hot; switchleak with gate current
    * - 14
-     - The corner depends on ph1 settling (+9.3% at 0.7 times the HPF bias).
+     - The corner depends on ph1 settling (+9.3% at 0.7 times the HPF bias, runs/hpstep_bias70.txt,
+       schematic).
      - serious
      - Open: more ph1 settling margin within the supply row.
      - runs/hpstep_bias70.txt; hp_corner
@@ -134,7 +136,8 @@ means that the fix is planned but not built, and the row that covers it stays in
        measured through an ideal source; floating nodes in power-down.
      - minor
      - Fast-settle window of 130 cycles, 2.6 fast time constants, set from the 12 mV that the 40-cycle
-       window left at the output (chain, typ). Power-down nodes: open, the chain starts with uic.
+       window left at the output (a chain run at typ with the 40-cycle window, stopped at cycle 375 and not
+       kept). Power-down nodes: open, the chain starts with uic.
      - chain settle_cycles
    * - 17
      - A chopper at the gates and folding nodes only leaves the sinks and folding sources unchopped.

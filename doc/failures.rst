@@ -30,20 +30,20 @@ still return to vcm, and they set the summing nodes' common mode.
 
 HPF flicker noise through the attenuated loop
 ---------------------------------------------
-The first noise estimate (noise bench, typ, 70 C) was 221 uVrms against the 150 uVrms limit, of which
-180 uVrms was flicker noise of the HPF OTA. The OTA's low-frequency input noise enters where C2 returns to
-the summing node, exactly as its offset does, and the loop gives it the gain CG/C1 = 50 below the corner.
-This is open: it needs a larger or PMOS input pair, or an arrangement that samples the OTA's offset and
-flicker noise on C2 as well.
+The noise estimate (noise bench, typ, 70 C; CI run of commit 6d2a10f, schematic) is 221 uVrms against the
+150 uVrms limit, of which 180 uVrms is flicker noise of the HPF OTA. The OTA's low-frequency input noise
+enters where C2 returns to the summing node, exactly as its offset does, and the loop gives it the gain
+CG/C1 = 50 below the corner. This is open; the fix is the chopped HPF OTA that the plan now carries.
 
 HPF corner high at fast_hot
 ---------------------------
-The step bench (CI run of commit 8bd24b8, schematic) gives fc = 0.190 Hz at fast_hot against the 0.183 Hz
+The step bench (CI run of commit 6d2a10f, schematic) gives fc = 0.190 Hz at fast_hot against the 0.183 Hz
 limit (0.166 Hz at typ, 0.163 Hz at slow_cold). With the HPF OTA replaced by an ideal one of the same gm
-the corner is still 0.183 Hz, and it follows the ff transistor corner (0.178 Hz at ff and 27 C, 0.167 Hz
-at tt and 70 C), not the temperature or the MIM corner. The review of the first landing traced it to
-gate tunnelling current of the thin-oxide devices on the summing nodes, which is largest at ff. This is
-open; the fix comes with the chopped HPF OTA.
+the corner was still 0.183 Hz, and it followed the ff transistor corner (0.178 Hz at ff and 27 C, 0.167 Hz
+at tt and 70 C), not the temperature or the MIM corner; these three figures come from scratch runs on
+copies of the step bench during the first landing, which were not kept. The review of the first landing
+traced it to gate tunnelling current of the thin-oxide devices on the summing nodes, which is largest at
+ff. This is open; the fix comes with the chopped HPF OTA.
 
 HPF settling margin
 -------------------
@@ -71,7 +71,8 @@ Four faults did not.
 - ngspice 45's pulse source misses some of its own edges as breakpoints (16 of 196 rising edges in a
   test deck, with or without a delay), so a 10 ns clock edge landed inside a 0.2 us step. Every clock
   that a bench drives is now a piecewise-linear source with each edge listed: the chain runner writes
-  the clk source, and scripts/write_bench_clocks.py writes the bench phases. With that alone the HPF
+  the clk source, and scripts/write_bench_clocks.py writes the bench phases and the clock generator
+  bench's clk (the last since the CI run of commit 6d2a10f, with the same figures). With that alone the HPF
   step bench ran all eight mismatch samples at typ, where three of eight had stopped.
 - In power-down the switched plates and the disabled OTAs have no DC path, so the operating point
   failed and left NaN behind. The chain starts from zero with uic and ramps its supplies over 10 us.

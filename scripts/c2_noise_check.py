@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""C2 noise check
-
-Checks the noise script's C2 term against a seeded transient run of the transistor HPF and LPF stages
-(design review, finding 1). A trrandom source in series with each C2 holds a new Gaussian value in each
-half cycle, so each cycle's ph1 hands the summing node the charge C2 (v(ph2) - v(ph1)) of two
-independent kT/C samples, the variance 2 kT C2 that tacvel.noise gives the term. A twin run without the
-sources removes the circuit's own offsets and clock feedthrough. The recorded sources, taken through
-tacvel.noise's transfer from C2 to the LPF output, must reproduce the difference of the two runs.
-
-Run it through `make c2check`, which records the figures in runs/c2_noise_check.txt.
-"""
+"""C2 noise check."""
 import os
 import re
 import subprocess
@@ -24,6 +14,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import write_bench_clocks  # noqa: E402
 from tacvel import noise  # noqa: E402
 from tacvel.waves import WaveError, cycle_samples, read_waves  # noqa: E402
+
+# The noise run puts a trrandom source in series with each C2, a new Gaussian value each half cycle, so each
+# ph1 hands the summing node C2 (v(ph2) - v(ph1)) of two independent kT/C samples: the variance 2 kT C2 of
+# tacvel.noise's C2 term. The quiet twin has no sources and removes offsets and clock feedthrough; the
+# recorded sources, through tacvel.noise's transfer from C2, must give the difference of the two runs.
 
 # define the run
 PERIOD_S = 400e-6
@@ -159,10 +154,13 @@ def main():
                 processes[label] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder / label,
                                                     stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
             say(f"run {label} started, process {processes[label].pid}")
+        cpu_seconds = 0.0
         for label, process in processes.items():
-            code = process.wait()
+            _, status, usage = os.wait4(process.pid, 0)
+            code = os.waitstatus_to_exitcode(status)
+            cpu_seconds += usage.ru_utime + usage.ru_stime
             log = (folder / label / "run.log").read_text(errors="replace")
-            say(f"run {label} ended with code {code}")
+            say(f"run {label} ended with code {code}, {usage.ru_utime + usage.ru_stime:.1f} CPU s")
             if code != 0 or re.search(r"Timestep too small|^\s*Error|simulation\(s\) aborted", log, re.M):
                 raise CheckError(f"run {label} failed; see {label}/run.log")
 
@@ -202,7 +200,8 @@ def main():
                "transfer_lag_cycles": f"{lag}",
                "residual_fraction": f"{residual:.4f}",
                "c2_term_uvrms": f"{terms['c2_ktc']:.4g}",
-               "c2_term_from_run_uvrms": f"{terms['c2_ktc'] * abs(gain):.4g}"}
+               "c2_term_from_run_uvrms": f"{terms['c2_ktc'] * abs(gain):.4g}",
+               "cpu_s_per_cycle": f"{cpu_seconds / (2 * CYCLES):.4g}"}
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from tacvel.cpu import CpuFileError, cpu_seconds  # noqa: E402
 from tacvel.waves import WaveError, cycle_samples, read_waves  # noqa: E402
 
 # define the window and the band
@@ -17,6 +18,8 @@ CYCLES = 20
 FINAL_CYCLES = 3             # final value: mean of the last three samples
 BAND_V = 0.020
 OTAS = ("sh", "hpf", "lpf")
+SIMULATED_CYCLES = 50        # two runs of 10 ms
+CPU_FILE = "startup_cpu.txt"
 
 
 def say(message):
@@ -31,7 +34,7 @@ def settle_cycles(samples, final, band):
 
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
-    worst = 0
+    figures = {}
     try:
         for rail in ("low", "high"):
             run = read_waves(folder / f"startup_{rail}.txt", OTAS)
@@ -40,12 +43,17 @@ def main(argv):
                 final = samples[-FINAL_CYCLES:].mean()
                 cycles = settle_cycles(samples, final, BAND_V)
                 say(f"{ota} from the {rail} rail: {cycles} cycles to {final:.4f} V")
-                print(f"{ota}_{rail}_cycles = {cycles}")
-                worst = max(worst, cycles)
-    except WaveError as error:
+                figures[f"{ota}_{rail}_cycles"] = cycles
+        seconds = cpu_seconds(folder / CPU_FILE)
+    except (WaveError, CpuFileError) as error:
         say(f"error: {error}")
         return 1
-    print(f"cm_settle_cycles = {worst}")
+
+    # print only once every figure is known
+    for name, cycles in figures.items():
+        print(f"{name} = {cycles}")
+    print(f"cm_settle_cycles = {max(figures.values())}")
+    print(f"cpu_s_per_cycle = {seconds / SIMULATED_CYCLES:.4g}")
     return 0
 
 

@@ -30,11 +30,23 @@ def test_phases_never_overlap():
     assert abs(phases["ph2"][1] - phases["ph2e"][1] - 0.5e-6) < 1e-12
 
 
-def test_committed_file_is_current(tmp_path, monkeypatch):
-    """benches/include/clocks.inc is exactly what the script writes."""
-    print("regenerating the bench clocks and comparing with the committed file")
+def test_committed_files_are_current(tmp_path, monkeypatch):
+    """benches/include/clocks.inc and clk.inc are exactly what the script writes."""
+    print("regenerating the bench clocks and comparing with the committed files")
     committed = write_bench_clocks.OUTPUT.read_text()
+    committed_clock = write_bench_clocks.CLOCK_OUTPUT.read_text()
     monkeypatch.setattr(write_bench_clocks, "OUTPUT", tmp_path / "clocks.inc")
+    monkeypatch.setattr(write_bench_clocks, "CLOCK_OUTPUT", tmp_path / "clk.inc")
     monkeypatch.setattr(write_bench_clocks, "ROOT", tmp_path)
     write_bench_clocks.main()
     assert (tmp_path / "clocks.inc").read_text() == committed
+    assert (tmp_path / "clk.inc").read_text() == committed_clock
+
+
+def test_clock_edges_at_their_instants():
+    """clk rises at 0 and 400 us and falls at 200 us, 10 ns each, with no repeated time."""
+    print("listing clk for two cycles")
+    points = write_bench_clocks.vertices(0.0, 200e-6, cycles=2)[1:]
+    times = [time for time, _ in points]
+    assert times == pytest.approx([0.0, 1e-8, 200e-6, 200.01e-6, 400e-6, 400.01e-6, 600e-6, 600.01e-6], abs=1e-15)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))

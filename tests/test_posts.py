@@ -253,16 +253,6 @@ def test_hpstep_refuses_crossing(tmp_path):
     assert figures == {}
 
 
-def test_hpstep_fails_on_missing_file(tmp_path):
-    """A missing run exits non-zero naming the file."""
-    print("measuring without run B")
-    hpstep_case(tmp_path)
-    (tmp_path / "hpstep_b.txt").unlink()
-    result, figures = run_post("hpstep_post.py", tmp_path)
-    assert result.returncode != 0
-    assert "hpstep_b.txt: file not found" in result.stderr
-
-
 @pytest.mark.parametrize("damage, message", [
     (lambda path: path.unlink(), "hpstep_cpu.txt: file not found"),
     (lambda path: path.write_text(stat_line(name="sh")), "not the stat line of an ngspice process"),
@@ -277,4 +267,48 @@ def test_hpstep_fails_on_missing_or_garbled_cpu_file(tmp_path, damage, message):
     result, figures = run_post("hpstep_post.py", tmp_path)
     assert result.returncode != 0
     assert message in result.stderr
+    assert figures == {}
+
+
+# startup
+
+def startup_case(folder, settle=3):
+    """Both rail runs: every common mode steps from its rail to 0.6 V at cycle 4 + settle, and a CPU file."""
+    for rail, start in (("low", 0.0), ("high", 1.2)):
+        cycles = np.arange(30)
+        level = np.where(cycles < 4 + settle, start, 0.6)
+        offsets = np.array([1e-9, T - 1e-9])
+        time = np.concatenate(([0.0], (cycles[:, None] * T + offsets).ravel()))
+        values = np.concatenate(([level[0]], np.repeat(level, 2)))
+        columns = {"time": time, "sh": values, "hpf": values, "lpf": values, "common": np.full_like(time, 0.6)}
+        lines = [" ".join(columns)] + [" ".join(f"{column[index]:.12e}" for column in columns.values())
+                                        for index in range(time.size)]
+        (folder / f"startup_{rail}.txt").write_text("\n".join(lines) + "\n")
+    (folder / "startup_cpu.txt").write_text(stat_line())
+
+
+def test_startup_settle_and_cpu(tmp_path):
+    """Common modes that reach their final value 3 cycles after enable settle in 3 cycles."""
+    print("measuring a 3-cycle start-up")
+    startup_case(tmp_path)
+    result, figures = run_post("startup_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["cm_settle_cycles"] == 3
+    seconds = CPU_TICKS / os.sysconf("SC_CLK_TCK")
+    assert figures["cpu_s_per_cycle"] == pytest.approx(seconds / 50, rel=1e-3)
+
+
+@pytest.mark.parametrize("script, case, missing", [
+    ("hpstep_post.py", hpstep_case, "hpstep_b.txt"),
+    ("startup_post.py", startup_case, "startup_high.txt"),
+    ("startup_post.py", startup_case, "startup_cpu.txt"),
+])
+def test_post_fails_on_missing_file(tmp_path, script, case, missing):
+    """A missing run or CPU file exits non-zero naming the file, with no figure."""
+    print(f"running {script} without {missing}")
+    case(tmp_path)
+    (tmp_path / missing).unlink()
+    result, figures = run_post(script, tmp_path)
+    assert result.returncode != 0
+    assert f"{missing}: file not found" in result.stderr
     assert figures == {}

@@ -49,7 +49,7 @@ switch with l = 0.5 um is on at slow_cold and off with 0.6 V of reverse drive at
 run in weak inversion at a few tens of nA. The cap_cmim unit is 350 fF (15.22 um square) where the older
 design's 100 fF unit would have left the C2 noise term alone over the limit. A capacitor of many units is
 simulated as one strip with the area and perimeter of the units, so its value and mismatch match the array.
-Switch leakage at 70 C is shown by the switchleak bench: 0.001 pS off-conductance (CI run of commit 8bd24b8,
+Switch leakage at 70 C is shown by the switchleak bench: 0.001 pS off-conductance (CI run of commit 6d2a10f,
 schematic, fast_hot) against the 0.15 pS allowed.
 
 The clock generator makes each delay from a MIM capacitor charged through a long PMOS in triode, and its
@@ -117,7 +117,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing it
 | `make chain CORNER=typ` | runs the chain bench at one corner, prints its figures and writes `doc/chain_typ.png` |
 | `make test` | builds the sequencer for co-simulation and runs the tests, exactly as CI does |
 | `make sim BENCH=hpstep CORNER=fast_hot` | runs one bench at one corner |
-| `make clocks` | writes the bench clocks, `benches/include/clocks.inc`, from `scripts/write_bench_clocks.py` |
+| `make clocks` | writes the bench clocks, `benches/include/clocks.inc` and `clk.inc`, from `scripts/write_bench_clocks.py` |
 | `make c2check` | checks the noise script's C2 term against a seeded transient run at typ (about 25 minutes) and writes `runs/c2_noise_check.txt` |
 | `bash .ci/run` | installs what CI needs, runs the tests and `signoff run` on every configuration |
 
@@ -139,10 +139,12 @@ beside them on the 8 cores):
 | chain, run B (320 cycles) | 4.33 | 4.49 | 4.14 | 1.2 a copy | CI run of commit 6d2a10f |
 | hpstep (HPF and LPF stages, bias) | 0.51 | 0.49 | 0.52 | 0.4 | CI run of commit 6d2a10f |
 | clock generator alone | 0.54 | 0.57 | 0.51 | part of 1.2 | CI run of commit 6d2a10f |
+| startup (bias and the three stages, two 25-cycle runs) | 0.72 | | | none set | `make sim BENCH=startup` at typ on the commit that added this row, schematic |
 
-Every figure is over budget (cpu_budget in `signoff/pending`). The chain needs a 1 us maximum step and
-d_cosim's truncation tolerance of 1 to get through the OTAs' wake (doc/failures.rst), and the two runs
-side by side took about 58 minutes of wall time a corner in that run (CI wall time 3633 s).
+The chain, hpstep and clock generator figures are over budget (cpu_budget in `signoff/pending`). The chain
+needs a 1 us maximum step and d_cosim's truncation tolerance of 1 to get through the OTAs' wake
+(doc/failures.rst), and the two runs side by side took about 58 minutes of wall time a corner in the CI run
+of commit 6d2a10f (CI wall time 3633 s).
 
 ## Open items
 

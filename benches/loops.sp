@@ -5,10 +5,11 @@
 .include cells/ota_hpf.spice
 .include cells/ota_lpf.spice
 
-* Switches stand in their on or off state, so each phase is a fixed capacitor network. The summing
-* nodes and the common-mode control node reach their DC level through 1e18 H chokes, which are
-* shorts at DC and open circuits from 10 mHz up. The choke on cmfb follows
-* nominal + (output common mode - vcm), the level that the switched-capacitor refresh settles to.
+* Switches stand in their on or off state, so each phase is a fixed capacitor network, and the HPF
+* OTA's chopper stands in state A. The summing nodes and the common-mode control node reach their DC
+* level through 1e18 H chokes, which are shorts at DC and open circuits from 10 mHz up. The choke on
+* cmfb follows nominal + (output common mode - vcm), the level that the switched-capacitor refresh
+* settles to.
 
 * place the sh OTA in a capacitor network with its loop broken at the gates
 .subckt sh_diff gp gn xp xn outp outn vcm ph1 ph2 ib en vdda vssa params: cf=1p cx=1p cl=1p
@@ -36,7 +37,7 @@ Lcmfb cmfb_level xota.cmfb 1e18
 
 * place the hpf OTA in a capacitor network with its loop broken at the gates
 .subckt hpf_diff gp gn xp xn outp outn vcm ph1 ph2 ib en vdda vssa params: cf=1p cx=1p cl=1p
-Xota gp gn outp outn vcm ph1 ph2 ib en vdda vssa ota_hpf
+Xota gp gn outp outn vcm ph1 ph2 vdda vssa ib en vdda vssa ota_hpf
 Cfeedback_p outp xn {cf}
 Cfeedback_n outn xp {cf}
 Csum_p xp 0 {cx}
@@ -52,7 +53,7 @@ Lcmfb cmfb_level xota.cmfb 1e18
 * place the hpf OTA in a capacitor network with its outputs and control node driven
 * The outputs sit at vcm and cmfb at nominal, the level the refresh gives with the outputs at vcm.
 .subckt hpf_cm drive_c drive_o outp outn vcm ph1 ph2 ib en vdda vssa params: cf=1p cx=1p cl=1p
-Xota xp xn outp outn vcm ph1 ph2 ib en vdda vssa ota_hpf
+Xota xp xn outp outn vcm ph1 ph2 vdda vssa ib en vdda vssa ota_hpf
 Cfeedback_p outp xn {cf}
 Cfeedback_n outn xp {cf}
 Csum_p xp 0 {cx}
@@ -69,7 +70,7 @@ Vdrive_n outn drive_o dc 0
 
 * load the open hpf OTA
 .subckt hpf_open inp inn outp outn vcm ph1 ph2 ib en vdda vssa params: cl=1p
-Xota inp inn outp outn vcm ph1 ph2 ib en vdda vssa ota_hpf
+Xota inp inn outp outn vcm ph1 ph2 vdda vssa ib en vdda vssa ota_hpf
 Cload_p outp 0 {cl}
 Cload_n outn 0 {cl}
 Ecmfb cmfb_level 0 vol='v(xota.nominal)+(v(outp)+v(outn))/2-v(vcm)'
@@ -226,7 +227,7 @@ echo "lpf_idd_na = $&lpf_idd_na"
 * read each input pair's transconductance at the open copy's operating point
 let sh_gm_us = 1e6*@n.xshopen.xota.xminp.nsg13_lv_nmos[gm]
 echo "sh_gm_us = $&sh_gm_us"
-let hpf_gm_us = 1e6*@n.xhpfopen.xota.xminp.nsg13_lv_nmos[gm]
+let hpf_gm_us = 1e6*@n.xhpfopen.xota.xminput_a.nsg13_lv_nmos[gm]
 echo "hpf_gm_us = $&hpf_gm_us"
 let lpf_gm_us = 1e6*@n.xlpfopen.xota.xminp.nsg13_lv_nmos[gm]
 echo "lpf_gm_us = $&lpf_gm_us"

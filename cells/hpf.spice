@@ -1,8 +1,8 @@
 * Attenuated-feedback high-pass filter
-.subckt hpf inp inn outp outn ph1 ph2 ph1e ph2e vcm ib en rst fast vdda vssa vddd vssd
+.subckt hpf inp inn outp outn ph1 ph2 ph1e ph2e chop chop_bar vcm ib en rst fast vdda vssa vddd vssd
 
-* amplify
-Xota sum_n sum_p outp outn vcm ph1 ph2 ib en vdda vssa ota_hpf
+* amplify, chopped at fclk/2
+Xota sum_n sum_p outp outn vcm ph1 ph2 chop chop_bar ib en vdda vssa ota_hpf
 
 * invert fast for the slow path
 XMslow_p slow fast vddd vddd sg13_lv_pmos w=0.3u l=0.13u $ logic only

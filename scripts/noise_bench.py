@@ -16,6 +16,9 @@ from tacvel import noise  # noqa: E402
 
 OTAS = ("ota_sh", "ota_hpf", "ota_lpf")
 
+# The HPF OTA has the chopper's two ports before ib; .noise holds it in state A.
+CHOPPER_PORTS = {"ota_hpf": "chop chop_bar "}
+
 # Closed-loop bandwidths of the S/H in ph1 and the HPF in ph2, from the loops bench at typ (unity-gain
 # frequency of the loop gain). They set how far the white OTA noise folds.
 SH_LOOP_HZ = 5.0e3
@@ -30,8 +33,10 @@ Vcm vcm 0 {{vdd/2}}
 Ven en 0 {{vdd}}
 Vph1 ph1 0 {{vdd}}
 Vph2 ph2 0 0
+Vchop chop 0 {{vdd}}
+Vchop_bar chop_bar 0 0
 Iib ib 0 5n
-Xota inp inn outp outn vcm ph1 ph2 ib en vdda 0 {ota}
+Xota inp inn outp outn vcm ph1 ph2 {chopper}ib en vdda 0 {ota}
 
 * close the loop at DC only
 Lfeedback_p outp feedback_n 1e18
@@ -68,7 +73,8 @@ def main():
     # run .noise on each OTA
     spectra = {}
     for ota in OTAS:
-        (folder / f"{ota}_noise.sp").write_text(DECK.format(ota=ota, header=header, netlist=netlist))
+        deck = DECK.format(ota=ota, header=header, netlist=netlist, chopper=CHOPPER_PORTS.get(ota, ""))
+        (folder / f"{ota}_noise.sp").write_text(deck)
         say(f"running .noise on {ota}")
         run = subprocess.run(["ngspice", "-b", f"{ota}_noise.sp"], cwd=folder, capture_output=True, text=True)
         (folder / f"{ota}_noise.log").write_text(run.stdout + run.stderr)

@@ -18,7 +18,7 @@ from 1.2 V. A SystemVerilog sequencer wakes the front end from power-down.
 | bias | cells/bias.spice | mirrors the 10 nA reference into 5 nA for each OTA and the clock delay; vcm from two equal lv PMOS diodes |
 | clockgen | cells/clockgen.spice | two non-overlapping phases and their early copies from clk, current-starved delay |
 | sh | cells/sh.spice, cells/ota_sh.spice | samples against its own OTA input in ph2 (offset cancelled), drives CIN in ph1, holds in ph2 |
-| hpf | cells/hpf.spice, cells/ota_hpf.spice | attenuated-feedback high-pass, reset and fast-settle switches |
+| hpf | cells/hpf.spice, cells/ota_hpf.spice | attenuated-feedback high-pass, reset and fast-settle switches; its OTA is chopped at fclk/2 |
 | lpf | cells/lpf.spice, cells/ota_lpf.spice | non-delayed lossy integrator, CR2 : CF2 : CIN2 = 2 : 3 : 20 units of 100 fF |
 | sequencer | rtl/sequencer.sv | wakes bias, S/H, HPF (reset with fast-settle), then LPF |
 | tacvel | cells/tacvel.spice | top cell: the five analog blocks and their wire loads |
@@ -80,6 +80,11 @@ Rows not met, and parts not built, are listed in `signoff/pending`.
 The chain bench stops during start-up at typ and slow_cold in all six attempts (doc/failures.rst), and at
 fast_hot its first attempt ran past 75 minutes without finishing, so no whole-circuit figure exists yet.
 The chain bench is limited to 60 minutes so that CI stays within its time.
+
+The HPF OTA is now chopped at fclk/2 (cells/ota_hpf.spice, ports `chop` and `chop_bar`). Until the clock
+generator has its divide-by-two, the top cell and the stage benches hold the chopper in one state. Its own
+benches, benches/ota_hpf_gain.sp and benches/ota_hpf_chop.sp, are not in the sign-off configuration yet;
+their figures and commands are in runs/ota_hpf_chop.txt. The figures below are the unchopped first cut's.
 
 Other measured figures (same run): open-loop gain of the S/H, HPF and LPF OTAs 67.4, 85.3 and 85.7 dB at typ
 (HPF 74.2 dB at fast_hot); input-pair gm 0.69, 1.46 and 0.54 uA/V per side at typ. With the HPF bias at

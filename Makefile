@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tacvel.toml
 CORNER ?= typ
 
-.PHONY: all build test chain signoff clean
+.PHONY: all build test chain signoff clocks clean
 all: build
 
 include mk/sequencer.mk
@@ -23,6 +23,10 @@ chain: build
 # run one bench at one corner: make sim BENCH=hpstep CORNER=fast_hot
 sim: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# write the bench clocks from scripts/write_bench_clocks.py
+clocks:
+	python3 scripts/write_bench_clocks.py
 
 # sign off every configuration
 signoff: build

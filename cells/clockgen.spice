@@ -1,6 +1,6 @@
 * Tacvel two-phase clock generator
 
-.subckt clockgen clk en_bias ph1 ph2 ph1e ph2e vddd vssd
+.subckt clockgen clk en_bias ph1 ph2 ph1e ph2e chop chop_bar vddd vssd
 
 * Each delay is an RC ramp: a long PMOS in triode charges a MIM capacitor, so the ramp bends over as it
 * nears its inverter's threshold and the simulator's step control sees every crossing coming. The logic
@@ -79,6 +79,52 @@ XMd22_p d2_b d2_a vddd vddd sg13_lv_pmos w=0.3u l=1u
 XMd23_n done2 d2_b vssd vssd sg13_lv_nmos w=0.15u l=1u
 XMd23_p done2 d2_b vddd vddd sg13_lv_pmos w=0.3u l=1u
 
+* divide by two for the HPF chopper
+* The master takes chop_bar, the next state, while ph2 is high. In the window from ph2's fall until done2
+* falls, which ends before ph1e rises, it sets or resets a NOR latch whose two nodes are the lines chop
+* and chop_bar themselves. Each line falls fast and rises through a long pull-up only once the other
+* line is low, so the two are never high together and both are low for a gap of a few tens of ns.
+* en_bias low forces both latches, so power-down holds state A (chop high, chop_bar low).
+
+* hold the next state while ph2 is low
+XSmaster_n next ph2 chop_bar vssd sg13_lv_nmos w=0.15u l=0.5u $ transmission gate, open in ph2
+XSmaster_p next l2_b chop_bar vddd sg13_lv_pmos w=0.15u l=0.5u $ l2_b rises before ph2 falls
+XMnext_b_n1 next_b next vssd vssd sg13_lv_nmos w=0.15u l=1u $ NOR(next, enable_b)
+XMnext_b_n2 next_b enable_b vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMnext_b_p1 next_b_mid next vddd vddd sg13_lv_pmos w=0.6u l=1u $ two in series
+XMnext_b_p2 next_b enable_b next_b_mid vddd sg13_lv_pmos w=0.6u l=1u
+XMkeep_p1 keep_p next_b vddd vddd sg13_lv_pmos w=0.3u l=1u $ clocked inverter back onto next, on while ph2 is low
+XMkeep_p2 next ph2 keep_p vddd sg13_lv_pmos w=0.3u l=1u
+XMkeep_n1 next l2_b keep_n vssd sg13_lv_nmos w=0.15u l=1u
+XMkeep_n2 keep_n next_b vssd vssd sg13_lv_nmos w=0.15u l=1u
+
+* set or reset in the window: NOR(ph2, d2_b, next_b) and NOR(ph2, d2_b, next)
+* The long pull-ups hold each toggle some 30 ns behind ph2's fall, when ph2's switches are off.
+XMset_n1 set ph2 vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMset_n2 set d2_b vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMset_n3 set next_b vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMset_p1 set_a ph2 vddd vddd sg13_lv_pmos w=0.15u l=2u $ three in series, long
+XMset_p2 set_b d2_b set_a vddd sg13_lv_pmos w=0.15u l=2u
+XMset_p3 set next_b set_b vddd sg13_lv_pmos w=0.15u l=2u
+XMreset_n1 reset ph2 vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMreset_n2 reset d2_b vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMreset_n3 reset next vssd vssd sg13_lv_nmos w=0.15u l=1u
+XMreset_p1 reset_a ph2 vddd vddd sg13_lv_pmos w=0.15u l=2u $ three in series, long
+XMreset_p2 reset_b d2_b reset_a vddd sg13_lv_pmos w=0.15u l=2u
+XMreset_p3 reset next reset_b vddd sg13_lv_pmos w=0.15u l=2u
+
+* drive chop = NOR(reset, chop_bar) and chop_bar = NOR(set, chop, enable_b)
+XMchop_n1 chop reset vssd vssd sg13_lv_nmos w=0.3u l=1u $ falls in about 10 ns into the line's 0.1 pF; long for low leakage
+XMchop_n2 chop chop_bar vssd vssd sg13_lv_nmos w=0.3u l=1u
+XMchop_p1 chop_a reset vddd vddd sg13_lv_pmos w=0.3u l=2u $ two in series, long: the rise sets the gap
+XMchop_p2 chop chop_bar chop_a vddd sg13_lv_pmos w=0.3u l=2u
+XMchop_bar_n1 chop_bar set vssd vssd sg13_lv_nmos w=0.3u l=1u $ same
+XMchop_bar_n2 chop_bar chop vssd vssd sg13_lv_nmos w=0.3u l=1u
+XMchop_bar_n3 chop_bar enable_b vssd vssd sg13_lv_nmos w=0.3u l=1u
+XMchop_bar_p1 chop_bar_a set vddd vddd sg13_lv_pmos w=0.45u l=2u $ three in series, wider for the same rise
+XMchop_bar_p2 chop_bar_b chop chop_bar_a vddd sg13_lv_pmos w=0.45u l=2u
+XMchop_bar_p3 chop_bar enable_b chop_bar_b vddd sg13_lv_pmos w=0.45u l=2u
+
 * estimate wire loads
 Cwire_clock_b clock_b vssd 10f
 Cwire_enable_b enable_b vssd 10f
@@ -96,5 +142,19 @@ Cwire_d2_a d2_a vssd 10f
 Cwire_d2_b d2_b vssd 10f
 Cwire_done1 done1 vssd 10f
 Cwire_done2 done2 vssd 10f
+Cwire_next next vssd 10f
+Cwire_next_b next_b vssd 10f
+Cwire_next_b_mid next_b_mid vssd 10f
+Cwire_keep_p keep_p vssd 10f
+Cwire_keep_n keep_n vssd 10f
+Cwire_set set vssd 10f
+Cwire_set_a set_a vssd 10f
+Cwire_set_b set_b vssd 10f
+Cwire_reset reset vssd 10f
+Cwire_reset_a reset_a vssd 10f
+Cwire_reset_b reset_b vssd 10f
+Cwire_chop_a chop_a vssd 10f
+Cwire_chop_bar_a chop_bar_a vssd 10f
+Cwire_chop_bar_b chop_bar_b vssd 10f
 
 .ends clockgen

@@ -31,9 +31,8 @@ Rin_p source_p inp 10k
 Rin_n source_n inn 10k
 
 * the HPF stage with its bias and its real load, the LPF
-* The bench clocks carry no chopper state yet, so the HPF OTA stands in state A, unchopped.
 Xbias iref enable ib_sh ib_hpf ib_lpf vcm vdda vssa bias
-Xhpf inp inn high_p high_n ph1 ph2 ph1e ph2e vddd vssd vcm ib_hpf enable reset fast vdda vssa vddd vssd hpf
+Xhpf inp inn high_p high_n ph1 ph2 ph1e ph2e chop chop_bar vcm ib_hpf enable reset fast vdda vssa vddd vssd hpf
 Xlpf high_n high_p out_p out_n ph1 ph2 ph1e ph2e vcm ib_lpf enable vdda vssa lpf
 Cload_p out_p vssa 1p
 Cload_n out_n vssa 1p

@@ -7,16 +7,17 @@
 * 1e18 H choke, a short at DC and an open circuit from 10 mHz up, as in benches/loops.sp.
 
 * load an output with the switches that touch it in the HPF stage and the LPF
-* At DC the gate current of every switch on the output is a conductance to its clock line: 0.15 nS
-* for an on lv NMOS of 0.3u x 0.5u at fast_hot. The far plates reach vcm through 1e15 Ohm, 1 fS.
+* At DC the gate current of every switch on the output is a conductance to its clock line: 0.03 nS
+* for an on lv NMOS of 0.15u x 0.3u at fast_hot, 0.13 nS for 0.3u x 0.5u. The far plates reach vcm
+* through 1e15 Ohm, 1 fS.
 .subckt output_load out first second slow vcm vssa
-XSf float first out vssa sg13_lv_nmos w=0.3u l=0.5u $ hpf XSf: CF in ph1
-XSc1o c1 first out vssa sg13_lv_nmos w=0.3u l=0.5u $ hpf XSc1o: C1 in ph1
-XSin plate_in first out vssa sg13_lv_nmos w=0.3u l=0.5u $ lpf XSin: CIN2 in ph1
-XSg1o g1 second out vssa sg13_lv_nmos w=0.3u l=0.5u $ hpf XSg1o: CG unit in ph2
-XSc2a a2 second out vssa sg13_lv_nmos w=0.3u l=0.5u $ hpf XSc2a: C2 in ph2
-XSg49s middle slow out vssa sg13_lv_nmos w=0.3u l=0.5u $ hpf XSg49s: on outside fast mode
-XSg49o g49 second middle vssa sg13_lv_nmos w=0.3u l=0.5u $ hpf XSg49o
+XSf float first out vssa sg13_lv_nmos w=0.15u l=0.3u $ hpf XSf: CF in ph1
+XSc1o c1 first out vssa sg13_lv_nmos w=0.15u l=0.3u $ hpf XSc1o: C1 in ph1
+XSin plate_in first out vssa sg13_lv_nmos w=0.15u l=0.3u $ lpf XSin: CIN2 in ph1
+XSg1o g1 second out vssa sg13_lv_nmos w=0.15u l=0.3u $ hpf XSg1o: CG unit in ph2
+XSc2a a2 second out vssa sg13_lv_nmos w=0.15u l=0.3u $ hpf XSc2a: C2 in ph2
+XSg49s middle slow out vssa sg13_lv_nmos w=0.15u l=0.3u $ hpf XSg49s: on outside fast mode
+XSg49o g49 second middle vssa sg13_lv_nmos w=0.15u l=0.3u $ hpf XSg49o
 Rfloat float vcm 1e15
 Rc1 c1 vcm 1e15
 Rplate_in plate_in vcm 1e15

@@ -30,10 +30,9 @@ Rin_p common inp 10k
 Rin_n common inn 10k
 
 * the signal path with its bias
-* The bench clocks carry no chopper state yet, so the HPF OTA stands in state A, unchopped.
 Xbias iref bias_enable ib_sh ib_hpf ib_lpf vcm vdda vssa bias
 Xsh inp inn held_p held_n ph1 ph2 ph1e ph2e vcm ib_sh enable vdda vssa sh
-Xhpf held_p held_n high_p high_n ph1 ph2 ph1e ph2e vddd vssd vcm ib_hpf enable reset fast vdda vssa vddd vssd hpf
+Xhpf held_p held_n high_p high_n ph1 ph2 ph1e ph2e chop chop_bar vcm ib_hpf enable reset fast vdda vssa vddd vssd hpf
 Xlpf high_n high_p out_p out_n ph1 ph2 ph1e ph2e vcm ib_lpf enable vdda vssa lpf
 Cload_p out_p vssa 1p
 Cload_n out_n vssa 1p

@@ -28,35 +28,39 @@ XC1_n sum_n c1_n cap_cmim w=15.22u l=15.22u $ C1, one unit
 XC2_n b2_n a2_n cap_cmim w=15.22u l=15.22u $ C2, one unit
 
 * switch CF: feedback in ph1, floating in ph2, shorted in reset
-XSf_p float_p ph1 outp vssa sg13_lv_nmos w=0.3u l=0.5u $ l=0.5u: lower Vth than 0.13u, on at slow_cold
-XSf_n float_n ph1 outn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+* Every switch on an output is an lv NMOS of 0.15u x 0.3u. Its gate current loads the output by 0.03 nS
+* at fast_hot, against 0.13 nS for 0.3u x 0.5u, where six such switches cost the OTA its 68 dB. A
+* minimum lv PMOS loads it less still, but at slow_cold it is 1.2 MOhm at mid-supply: 21 us with CF.
+* The outputs stay within 50 mV of vcm, so 0.62 V at slow_cold is the top of their range.
+XSf_p float_p ph1 outp vssa sg13_lv_nmos w=0.15u l=0.3u $ 0.17 MOhm at slow_cold and 0.62 V: 3 us with CF
+XSf_n float_n ph1 outn vssa sg13_lv_nmos w=0.15u l=0.3u $ same
 XSrst_p float_p rst sum_p vssa sg13_lv_nmos w=0.3u l=0.5u $ shorts CF while CIN takes the input
 XSrst_n float_n rst sum_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 
 * switch C1: sample the output in ph1, give the charge to CG in ph2
 * Shorting the two sides' plates in place of a vcm reference keeps common-mode charge off vcm.
-XSc1o_p c1_p ph1 outp vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
-XSc1o_n c1_n ph1 outn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
-XSc1r c1_p ph2 c1_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSc1o_p c1_p ph1 outp vssa sg13_lv_nmos w=0.15u l=0.3u $ on an output: least gate current that settles
+XSc1o_n c1_n ph1 outn vssa sg13_lv_nmos w=0.15u l=0.3u $ same
+XSc1r c1_p ph2 c1_n vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
 
 * switch CG unit: feedback in ph2, reset in ph1
-XSg1o_p g1_p ph2 outp vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
-XSg1o_n g1_n ph2 outn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
-XSg1r g1_p ph1 g1_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSg1o_p g1_p ph2 outp vssa sg13_lv_nmos w=0.15u l=0.3u $ on an output: least gate current that settles
+XSg1o_n g1_n ph2 outn vssa sg13_lv_nmos w=0.15u l=0.3u $ same
+XSg1r g1_p ph1 g1_n vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
 
 * switch CG rest: feedback in slow ph2, else reset
-XSg49o_p g49_p ph2 mid_p vssa sg13_lv_nmos w=0.3u l=0.5u $ Ron C under 1 us at slow_cold
-XSg49s_p mid_p slow outp vssa sg13_lv_nmos w=0.3u l=0.5u $ in series: open in fast mode
-XSg49o_n g49_n ph2 mid_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same as positive side
-XSg49s_n mid_n slow outn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSg49o_p g49_p ph2 mid_p vssa sg13_lv_nmos w=0.15u l=0.3u $ its gate current reaches the output in ph2; two in series: 6 us at slow_cold, 0.62 V
+XSg49s_p mid_p slow outp vssa sg13_lv_nmos w=0.15u l=0.3u $ in series: open in fast mode
+XSg49o_n g49_n ph2 mid_n vssa sg13_lv_nmos w=0.15u l=0.3u $ same as positive side
+XSg49s_n mid_n slow outn vssa sg13_lv_nmos w=0.15u l=0.3u $ same
 XSg49r g49_p ph1 g49_n vssa sg13_lv_nmos w=0.3u l=0.5u $ reset in ph1
 XSg49f g49_p fast g49_n vssa sg13_lv_nmos w=0.3u l=0.5u $ parked in fast mode
 
 * switch C2: sample the opposite output in ph2, deliver to the summing node in ph1
 * The cross connection turns the attenuated sample into negative feedback. The summing-node plates
 * return to vcm in ph2, which sets the summing nodes' common mode.
-XSc2a_p a2_p ph2 outn vssa sg13_lv_nmos w=0.3u l=0.5u $ small cap, small switch
-XSc2a_n a2_n ph2 outp vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSc2a_p a2_p ph2 outn vssa sg13_lv_nmos w=0.15u l=0.3u $ on an output: least gate current that settles
+XSc2a_n a2_n ph2 outp vssa sg13_lv_nmos w=0.15u l=0.3u $ same
 XSc2ar a2_p ph1e a2_n vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first at the end of ph1
 XSc2b_p b2_p ph1 sum_p vssa sg13_lv_nmos w=0.3u l=0.5u $ on the summing node in ph1 only
 XSc2b_n b2_n ph1 sum_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same

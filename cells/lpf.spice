@@ -14,8 +14,8 @@ XCr_p resetsum_p resetout_p cap_cmim w=4.751u l=27.69u $ CR2, 2 units
 XCr_n resetsum_n resetout_n cap_cmim w=4.751u l=27.69u $ same
 
 * sample the input in ph1
-XSin_p plate_in_p ph1 inp vssa sg13_lv_nmos w=0.3u l=0.5u $ Ron C under 0.2 us
-XSin_n plate_in_n ph1 inn vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+XSin_p plate_in_p ph1 inp vssa sg13_lv_nmos w=0.15u l=0.3u $ on the HPF output: 0.03 nS of gate current at fast_hot; 0.4 us at slow_cold
+XSin_n plate_in_n ph1 inn vssa sg13_lv_nmos w=0.15u l=0.3u $ same
 XSinr_p plate_sum_p ph1e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first: sets the sample instant
 XSinr_n plate_sum_n ph1e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 

@@ -104,8 +104,9 @@ means that the fix is planned but not built, and the row that covers it stays in
    * - 11
      - The HPF OTA's offset, times CG/C1 and the LPF's 10, fills the output swing under mismatch.
      - serious
-     - Open: chopper-stabilised HPF OTA.
-     - hpf_offset row, with the chopper
+     - Chopper-stabilised HPF OTA, its state divided by two from ph2 in the clock generator
+       (runs/ota_hpf_chop.txt, runs/chopper.txt). The output offset row is open.
+     - hpstep offset_mv under mismatch; hpf_offset row
    * - 12
      - The noise estimate multiplied the flicker term twice and missed the ph1 white sample, the S/H
        OTA's second hold and the LPF OTA.
@@ -116,8 +117,9 @@ means that the fix is planned but not built, and the row that covers it stays in
      - Gate tunnelling current of lv devices on the summing nodes and outputs moves the corner at
        fast_hot (0.166 Hz typ, 0.190 Hz fast_hot).
      - serious
-     - Open: least thin-oxide gate area on those nodes; loaded gain row.
-     - hp_corner at fast_hot; switchleak with gate current
+     - Outputs: switches of 0.15u x 0.3u, loaded gain 73.1 dB at fast_hot (runs/chopper.txt). Summing
+       nodes: open.
+     - hp_corner at fast_hot; benches/ota_hpf_gain.sp; switchleak with gate current
    * - 14
      - The corner depends on ph1 settling (+9.3% at 0.7 times the HPF bias).
      - serious

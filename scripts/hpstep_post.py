@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""HPF step decay figures."""
+"""HPF step decay and output offset figures."""
 
 import os
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tacvel.cpu import CpuFileError, cpu_seconds  # noqa: E402
-from tacvel.measure import MeasureError, corner_hz, decay_fit  # noqa: E402
+from tacvel.measure import MeasureError, approach_final, corner_hz, decay_fit  # noqa: E402
 from tacvel.waves import WaveError, cycle_samples, read_waves  # noqa: E402
 
 # define the clock and the sample instant
@@ -59,6 +59,11 @@ def main(argv):
         say(f"fitting ln|d| over cycles {FIRST_CYCLE} .. {stop - 1}")
         decay, sample_error = decay_fit(difference, NEAR_ZERO_FRACTION, FIRST_CYCLE)
         fc = corner_hz(decay, CLOCK_HZ)
+
+        # project the zero-step run to its final value with the same decay
+        say(f"projecting run B over cycles {FIRST_CYCLE} .. {stop - 1} with that decay")
+        offset, ripple = approach_final(outputs[1], decay)
+        ripple *= (-1) ** FIRST_CYCLE   # sign it for even cycles, where chop is high
     except (WaveError, CpuFileError) as error:
         say(f"error: {error}")
         return 1
@@ -69,6 +74,8 @@ def main(argv):
     print(f"fc_hz = {fc:.6g}")
     print(f"decay_per_cycle = {decay:.9f}")
     print(f"sample_error_uv = {sample_error * 1e6:.4g}")
+    print(f"offset_mv = {offset * 1e3:.4g}")
+    print(f"ripple_mv = {ripple * 1e3:.4g}")
     print(f"cpu_s_per_cycle = {seconds / simulated_cycles:.4g}")
     return 0
 

@@ -111,6 +111,31 @@ def decay_fit(difference, near_zero_fraction=0.01, first_cycle=0):
     return math.exp(slope), sample_error
 
 
+def approach_final(samples, decay_per_cycle):
+    """Final value of a first-order approach with a known decay, and its alternation at fclk/2.
+
+    Fits s(i) = final + c r^i + a (-1)^i by least squares with r = decay_per_cycle, so a run that
+    covers only a small part of its time constant still gives its final value. Returns (final, a);
+    a takes up a chopper's residue, which alternates from one cycle to the next.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if not 0 < decay_per_cycle < 1:
+        raise MeasureError(f"decay per cycle {decay_per_cycle:.9g} is not between 0 and 1")
+    if samples.size < 4:
+        raise MeasureError("fewer than four cycles to fit")
+
+    # fit on (r^i - 1) / (1 - r), which stays near -i and keeps the design matrix well scaled
+    index = np.arange(samples.size, dtype=float)
+    approach = (decay_per_cycle ** index - 1) / (1 - decay_per_cycle)
+    design = np.column_stack([np.ones_like(index), approach, (-1.0) ** index])
+    (start, scaled, alternation), _, rank, _ = np.linalg.lstsq(design, samples, rcond=None)
+    if rank < 3:
+        raise MeasureError("approach fit is singular")
+
+    # move from the first sample to the end of the approach: r^i - 1 goes to -1
+    return float(start - scaled / (1 - decay_per_cycle)), float(alternation)
+
+
 def corner_hz(decay_per_cycle, clock_hz):
     """High-pass corner of a first-order decay r per cycle: -ln(r) fclk / (2 pi)."""
     if not 0 < decay_per_cycle:

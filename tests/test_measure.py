@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tacvel.measure import (MeasureError, corner_hz, decay_fit, gain_db, harmonic_amplitudes,
+from tacvel.measure import (MeasureError, approach_final, corner_hz, decay_fit, gain_db, harmonic_amplitudes,
                             settle_cycle, thd_dbc, tone_fit)
 from tacvel.waves import PERIOD_S, SAMPLE_DELAY_S, WaveError, Waves, cycle_mean, cycle_samples, read_waves
 
@@ -240,3 +240,33 @@ def test_decay_refuses_sign_change_and_zero(difference, message):
     """A difference that crosses zero either way, or fades below 1% of its peak, is refused."""
     with pytest.raises(MeasureError, match=message):
         decay_fit(difference, 0.01)
+
+
+# approach
+
+def test_approach_gives_known_final():
+    """A 0.159 Hz approach to 12 mV seen over 250 cycles, a tenth of its time constant, reads 12 mV."""
+    print("projecting an approach from 0 to 12 mV with a 20 uV alternation")
+    rate = math.exp(-2 * math.pi * 0.159 / 2500)
+    cycles = np.arange(250)
+    samples = 12e-3 - 12e-3 * rate ** (cycles + 11) + 20e-6 * (-1) ** cycles
+    final, alternation = approach_final(samples, rate)
+    assert final == pytest.approx(12e-3, abs=1e-9)
+    assert alternation == pytest.approx(20e-6, abs=1e-12)
+
+
+def test_approach_is_not_the_last_sample():
+    """The projection is the final value, not the last sample: 250 cycles reach only 9.5% of it."""
+    print("comparing the projection with the last sample")
+    rate = math.exp(-2 * math.pi * 0.159 / 2500)
+    samples = -5e-3 * (1 - rate ** np.arange(250))
+    final, _ = approach_final(samples, rate)
+    assert final == pytest.approx(-5e-3, rel=1e-6)
+    assert abs(samples[-1]) < 0.1 * abs(final)
+
+
+@pytest.mark.parametrize("rate", [0.0, 1.0, 1.1])
+def test_approach_refuses_decay_outside_zero_to_one(rate):
+    """A decay per cycle of 0, 1 or above 1 cannot project a final value."""
+    with pytest.raises(MeasureError, match="not between 0 and 1"):
+        approach_final(np.ones(250), rate)

@@ -177,11 +177,15 @@ def stat_line(name="ngspice", user_ticks=CPU_TICKS - 1200, system_ticks=1200):
     return f"4242 ({name}) " + " ".join(fields + ["0"] * 39) + "\n"
 
 
-def hpstep_case(folder, corner_hz=0.159, error_v=5e-6, swapped=False, crossing=False):
-    """Runs with and without a 100 mV step at cycle 10 whose difference decays at corner_hz, and a CPU file."""
+def hpstep_case(folder, corner_hz=0.159, error_v=5e-6, swapped=False, crossing=False, offset_v=12e-3):
+    """Runs with and without a 100 mV step at cycle 10 whose difference decays at corner_hz, and a CPU file.
+
+    The run without the step approaches offset_v from zero at the same rate after the reset ends at
+    cycle 5, with a 0.1 mV alternation from cycle to cycle.
+    """
     cycles = np.arange(270)
     rate = math.exp(-2 * math.pi * corner_hz / HPSTEP.CLOCK_HZ)
-    base = 2e-3 + 1e-4 * np.cos(cycles)
+    base = offset_v * (1 - rate ** np.maximum(cycles - 5.0, 0.0)) + 1e-4 * (-1) ** cycles
     step = np.where(cycles >= 10, -0.1 * rate ** (cycles - 10.0), 0.0)
     if crossing:
         step += 0.095
@@ -206,13 +210,33 @@ def test_hpstep_known_corner(tmp_path):
     assert figures["cpu_s_per_cycle"] == pytest.approx(seconds / (2 * 270), rel=1e-3)
 
 
+def test_hpstep_known_offset(tmp_path):
+    """A zero-step run that approaches -7 mV reads offset_mv -7 from a tenth of its time constant."""
+    print("projecting run B towards -7 mV")
+    hpstep_case(tmp_path, error_v=0.0, offset_v=-7e-3)
+    result, figures = run_post("hpstep_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["offset_mv"] == pytest.approx(-7.0, abs=1e-4)
+    assert figures["ripple_mv"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_hpstep_offset_with_step_error(tmp_path):
+    """A 5 uV alternation in the step run moves the decay little and the 12 mV offset by under 1%."""
+    print("projecting run B with a decay fitted through a 5 uV error")
+    hpstep_case(tmp_path)
+    result, figures = run_post("hpstep_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["offset_mv"] == pytest.approx(12.0, rel=1e-2)
+
+
 def test_hpstep_reads_signoff_folder(tmp_path):
     """Without an argument the script reads $SIGNOFF_DIR, where signoff runs the deck."""
     print("reading the runs from $SIGNOFF_DIR")
     hpstep_case(tmp_path)
     result, figures = run_post("hpstep_post.py", environment={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
-    assert set(figures) == {"fc_hz", "decay_per_cycle", "sample_error_uv", "cpu_s_per_cycle"}
+    assert set(figures) == {"fc_hz", "decay_per_cycle", "sample_error_uv", "offset_mv", "ripple_mv",
+                            "cpu_s_per_cycle"}
 
 
 def test_hpstep_needs_a_folder():

@@ -6,7 +6,7 @@ gain-of-10 lossy integrator run from one 2.5 kHz clock. The passband is 0.159 Hz
 from 1.2 V. A SystemVerilog sequencer wakes the front end from power-down.
 
 ```
-            clk ─► clockgen ─► ph1 ph2 ph1e ph2e (every switch)
+            clk ─► clockgen ─► ph1 ph2 ph1e ph2e (every switch), chop chop_bar (HPF OTA)
                        ▲ ib_clk
   iref ─► bias ────────┴────► ib_sh ib_hpf ib_lpf, vcm
   inp,inn ─► S/H ─► HPF (tau 1 s, fast mode 20 ms) ─► LPF (x10, 200 Hz) ─► outp,outn
@@ -16,7 +16,7 @@ from 1.2 V. A SystemVerilog sequencer wakes the front end from power-down.
 | Block | File | What it does |
 |---|---|---|
 | bias | cells/bias.spice | mirrors the 10 nA reference into 5 nA for each OTA and the clock delay; vcm from two equal lv PMOS diodes |
-| clockgen | cells/clockgen.spice | two non-overlapping phases and their early copies from clk, current-starved delay |
+| clockgen | cells/clockgen.spice | two non-overlapping phases and their early copies from clk on RC-ramp delays; the HPF chopper's state, chop and chop_bar, divided by two from ph2 |
 | sh | cells/sh.spice, cells/ota_sh.spice | samples against its own OTA input in ph2 (offset cancelled), drives CIN in ph1, holds in ph2 |
 | hpf | cells/hpf.spice, cells/ota_hpf.spice | attenuated-feedback high-pass, reset and fast-settle switches; its OTA is chopped at fclk/2 |
 | lpf | cells/lpf.spice, cells/ota_lpf.spice | non-delayed lossy integrator, CR2 : CF2 : CIN2 = 2 : 3 : 20 units of 100 fF |
@@ -81,10 +81,14 @@ The chain bench stops during start-up at typ and slow_cold in all six attempts (
 fast_hot its first attempt ran past 75 minutes without finishing, so no whole-circuit figure exists yet.
 The chain bench is limited to 60 minutes so that CI stays within its time.
 
-The HPF OTA is now chopped at fclk/2 (cells/ota_hpf.spice, ports `chop` and `chop_bar`). Until the clock
-generator has its divide-by-two, the top cell and the stage benches hold the chopper in one state. Its own
-benches, benches/ota_hpf_gain.sp and benches/ota_hpf_chop.sp, are not in the sign-off configuration yet;
-their figures and commands are in runs/ota_hpf_chop.txt. The figures below are the unchopped first cut's.
+The HPF OTA is now chopped at fclk/2 (cells/ota_hpf.spice, ports `chop` and `chop_bar`). The clock
+generator divides ph2 by two into `chop` and `chop_bar`, which toggle about 30 ns after ph2 falls with
+both low for about 30 ns, and the bench clocks carry the same state, so the top cell and the hpstep and
+startup benches run the chopper; loops and noise hold it in one state, as an AC analysis must. The switches
+on the HPF's outputs are lv NMOS of 0.15u x 0.3u, which keeps the OTA's loaded gain at 73 dB at fast_hot.
+The OTA's own benches, benches/ota_hpf_gain.sp and benches/ota_hpf_chop.sp, and benches/output_switch.sp
+are not in the sign-off configuration; their figures and commands are in runs/ota_hpf_chop.txt and
+runs/chopper.txt. The figures below are the unchopped first cut's.
 
 Other measured figures (same run): open-loop gain of the S/H, HPF and LPF OTAs 67.4, 85.3 and 85.7 dB at typ
 (HPF 74.2 dB at fast_hot); input-pair gm 0.69, 1.46 and 0.54 uA/V per side at typ. With the HPF bias at
@@ -102,6 +106,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing it
 | `make chain CORNER=typ` | runs the chain bench at one corner, prints its figures and writes `doc/chain_typ.png` |
 | `make test` | builds the sequencer for co-simulation and runs the tests, exactly as CI does |
 | `make sim BENCH=hpstep CORNER=fast_hot` | runs one bench at one corner |
+| `make clocks` | writes the bench clocks, benches/include/clocks.inc and clk.inc, from scripts/write_bench_clocks.py |
 | `bash .ci/run` | installs what CI needs, runs the tests and `signoff run` on every configuration |
 
 Python packages (numpy, scipy, matplotlib, pytest) come from PyPI into `build/venv`, which `.ci/run` makes.

@@ -69,7 +69,10 @@ Four faults did not.
   test deck, with or without a delay), so a 10 ns clock edge landed inside a 0.2 us step. Every clock
   that a bench drives is now a piecewise-linear source with each edge listed: the chain runner writes
   the clk source, and scripts/write_bench_clocks.py writes the bench phases. With that alone the HPF
-  step bench ran all eight mismatch samples at typ, where three of eight had stopped.
+  step bench ran all eight mismatch samples at typ, where three of eight had stopped. The clock
+  generator's own bench kept a pulse clk until the divide-by-two for the chopper changed its step
+  pattern and it stopped at fast_hot on the clk edge of cycle 29; it now takes benches/include/clk.inc
+  from the same script and runs at every corner (runs/chopper.txt).
 - In power-down the switched plates and the disabled OTAs have no DC path, so the operating point
   failed and left NaN behind. The chain starts from zero with uic and ramps its supplies over 10 us.
 - Large steps while an OTA wakes. With a 5 us or 20 us maximum step every run stopped within 30 cycles

@@ -5,7 +5,7 @@
 * range, vcm - 50 mV to vcm + 50 mV, and the conductance that each switch's gate current puts on the
 * output at vcm. Ron C is given for CF (17.5 pF) and for CG's 49 units through two switches in series.
 
-* supply and the node
+* set the supply and the node
 Vdd vdd 0 {vdd}
 Vgate_on_n gate_n 0 {vdd}
 Vgate_on_p gate_p 0 0

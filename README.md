@@ -123,8 +123,8 @@ composed decks (one thread each, machine shared with other runs):
 
 | Deck | CPU s a cycle | Budget | Run |
 |---|---|---|---|
-| hpstep (HPF and LPF stages, bias, bench clocks) | 0.79 | 0.4 | 40 cycles, maximum step 2 us |
-| clock generator alone | 0.85 to 1.2 | part of 1.2 | clock generator bench, typ |
+| hpstep (HPF and LPF stages, bias, bench clocks) | 0.76 with the chopper running | 0.4 | 522 cycles, maximum step 2 us (runs/chopper.txt) |
+| clock generator alone, with the chopper's divide-by-two | 1.03 (0.67 without it) | part of 1.2 | clock generator bench, typ (runs/chopper.txt) |
 | bias, clock generator and sequencer | 2.3 | part of 1.2 | 80-cycle wake-up deck, typ |
 | chain (two copies of the front end) | not measured | 1.2 a copy | the chain stops during start-up |
 

@@ -62,7 +62,7 @@ def main(argv):
 
         # project the zero-step run to its final value with the same decay
         say(f"projecting run B over cycles {FIRST_CYCLE} .. {stop - 1} with that decay")
-        offset, ripple = approach_final(outputs[1], decay)
+        offset, ripple, offset_error = approach_final(outputs[1], decay)
         ripple *= (-1) ** FIRST_CYCLE   # sign it for even cycles, where chop is high
     except (WaveError, CpuFileError) as error:
         say(f"error: {error}")
@@ -76,6 +76,7 @@ def main(argv):
     print(f"sample_error_uv = {sample_error * 1e6:.4g}")
     print(f"offset_mv = {offset * 1e3:.4g}")
     print(f"ripple_mv = {ripple * 1e3:.4g}")
+    print(f"offset_error_uv = {offset_error * 1e6:.4g}")
     print(f"cpu_s_per_cycle = {seconds / simulated_cycles:.4g}")
     return 0
 

@@ -116,7 +116,9 @@ def approach_final(samples, decay_per_cycle):
 
     Fits s(i) = final + c r^i + a (-1)^i by least squares with r = decay_per_cycle, so a run that
     covers only a small part of its time constant still gives its final value. Returns (final, a);
-    a takes up a chopper's residue, which alternates from one cycle to the next.
+    a takes up a chopper's residue, which alternates from one cycle to the next. Also returns the rms
+    of the fit's residual: a run whose approach has a second time constant leaves one, and its
+    projection is then not to be trusted.
     """
     samples = np.asarray(samples, dtype=float)
     if not 0 < decay_per_cycle < 1:
@@ -128,12 +130,14 @@ def approach_final(samples, decay_per_cycle):
     index = np.arange(samples.size, dtype=float)
     approach = (decay_per_cycle ** index - 1) / (1 - decay_per_cycle)
     design = np.column_stack([np.ones_like(index), approach, (-1.0) ** index])
-    (start, scaled, alternation), _, rank, _ = np.linalg.lstsq(design, samples, rcond=None)
+    solution, _, rank, _ = np.linalg.lstsq(design, samples, rcond=None)
     if rank < 3:
         raise MeasureError("approach fit is singular")
+    start, scaled, alternation = solution
+    residual = float(np.sqrt(np.mean((samples - design @ solution) ** 2)))
 
     # move from the first sample to the end of the approach: r^i - 1 goes to -1
-    return float(start - scaled / (1 - decay_per_cycle)), float(alternation)
+    return float(start - scaled / (1 - decay_per_cycle)), float(alternation), residual
 
 
 def corner_hz(decay_per_cycle, clock_hz):

@@ -250,9 +250,10 @@ def test_approach_gives_known_final():
     rate = math.exp(-2 * math.pi * 0.159 / 2500)
     cycles = np.arange(250)
     samples = 12e-3 - 12e-3 * rate ** (cycles + 11) + 20e-6 * (-1) ** cycles
-    final, alternation = approach_final(samples, rate)
+    final, alternation, residual = approach_final(samples, rate)
     assert final == pytest.approx(12e-3, abs=1e-9)
     assert alternation == pytest.approx(20e-6, abs=1e-12)
+    assert residual < 1e-12
 
 
 def test_approach_is_not_the_last_sample():
@@ -260,7 +261,7 @@ def test_approach_is_not_the_last_sample():
     print("comparing the projection with the last sample")
     rate = math.exp(-2 * math.pi * 0.159 / 2500)
     samples = -5e-3 * (1 - rate ** np.arange(250))
-    final, _ = approach_final(samples, rate)
+    final, _, _ = approach_final(samples, rate)
     assert final == pytest.approx(-5e-3, rel=1e-6)
     assert abs(samples[-1]) < 0.1 * abs(final)
 
@@ -270,3 +271,14 @@ def test_approach_refuses_decay_outside_zero_to_one(rate):
     """A decay per cycle of 0, 1 or above 1 cannot project a final value."""
     with pytest.raises(MeasureError, match="not between 0 and 1"):
         approach_final(np.ones(250), rate)
+
+
+def test_approach_with_a_second_time_constant_leaves_a_residual():
+    """An approach to 10 mV three times faster than the given decay projects past 20 mV and leaves a
+    residual over 10 uV, which shows the projection wrong."""
+    print("fitting an approach whose decay is not the given one")
+    rate = math.exp(-2 * math.pi * 0.159 / 2500)
+    samples = 10e-3 * (1 - rate ** (3 * np.arange(250)))
+    final, _, residual = approach_final(samples, rate)
+    assert final > 20e-3
+    assert residual > 10e-6

@@ -218,6 +218,7 @@ def test_hpstep_known_offset(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["offset_mv"] == pytest.approx(-7.0, abs=1e-4)
     assert figures["ripple_mv"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["offset_error_uv"] < 1e-3
 
 
 def test_hpstep_offset_with_step_error(tmp_path):
@@ -236,7 +237,7 @@ def test_hpstep_reads_signoff_folder(tmp_path):
     result, figures = run_post("hpstep_post.py", environment={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     assert set(figures) == {"fc_hz", "decay_per_cycle", "sample_error_uv", "offset_mv", "ripple_mv",
-                            "cpu_s_per_cycle"}
+                            "offset_error_uv", "cpu_s_per_cycle"}
 
 
 def test_hpstep_needs_a_folder():

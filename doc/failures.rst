@@ -71,9 +71,11 @@ Four faults did not.
 - ngspice 45's pulse source misses some of its own edges as breakpoints (16 of 196 rising edges in a
   test deck, with or without a delay), so a 10 ns clock edge landed inside a 0.2 us step. Every clock
   that a bench drives is now a piecewise-linear source with each edge listed: the chain runner writes
-  the clk source, and scripts/write_bench_clocks.py writes the bench phases and the clock generator
-  bench's clk (the last since the CI run of commit 6d2a10f, with the same figures). With that alone the HPF
-  step bench ran all eight mismatch samples at typ, where three of eight had stopped.
+  the clk source, and scripts/write_bench_clocks.py writes the bench phases. With that alone the HPF
+  step bench ran all eight mismatch samples at typ, where three of eight had stopped. The clock
+  generator's own bench kept a pulse clk until the divide-by-two for the chopper changed its step
+  pattern and it stopped at fast_hot on the clk edge of cycle 29; it now takes benches/include/clk.inc
+  from the same script and runs at every corner (runs/chopper.txt).
 - In power-down the switched plates and the disabled OTAs have no DC path, so the operating point
   failed and left NaN behind. The chain starts from zero with uic and ramps its supplies over 10 us.
 - Large steps while an OTA wakes. With a 5 us or 20 us maximum step every run stopped within 30 cycles

@@ -6,18 +6,19 @@ gain-of-10 lossy integrator run from one 2.5 kHz clock. The passband is 0.159 Hz
 from 1.2 V. A SystemVerilog sequencer wakes the front end from power-down.
 
 ```
-            clk ─► clockgen ─► ph1 ph2 ph1e ph2e (every switch)
-  iref ─► bias ─────────────► ib_sh ib_hpf ib_lpf, vcm
+            clk ─► clockgen ─► ph1 ph2 ph1e ph2e (every switch), chop chop_bar (HPF OTA)
+                       ▲ ib_clk
+  iref ─► bias ────────┴────► ib_sh ib_hpf ib_lpf, vcm
   inp,inn ─► S/H ─► HPF (tau 1 s, fast mode 20 ms) ─► LPF (x10, 200 Hz) ─► outp,outn
   wake ─► sequencer ─► en_bias en_sh en_hpf hpf_rst hpf_fast en_lpf ready
 ```
 
 | Block | File | What it does |
 |---|---|---|
-| bias | cells/bias.spice | mirrors the 10 nA reference into 5 nA for each OTA; vcm from two equal lv PMOS diodes |
-| clockgen | cells/clockgen.spice | two non-overlapping phases and their early copies from clk, delays from RC ramps |
+| bias | cells/bias.spice | mirrors the 10 nA reference into 5 nA for each OTA and the clock delay; vcm from two equal lv PMOS diodes |
+| clockgen | cells/clockgen.spice | two non-overlapping phases and their early copies from clk on RC-ramp delays; the HPF chopper's state, chop and chop_bar, divided by two from ph2 |
 | sh | cells/sh.spice, cells/ota_sh.spice | samples against its own OTA input in ph2 (offset cancelled), drives CIN in ph1, holds in ph2 |
-| hpf | cells/hpf.spice, cells/ota_hpf.spice | attenuated-feedback high-pass, reset and fast-settle switches |
+| hpf | cells/hpf.spice, cells/ota_hpf.spice | attenuated-feedback high-pass, reset and fast-settle switches; its OTA is chopped at fclk/2 |
 | lpf | cells/lpf.spice, cells/ota_lpf.spice | non-delayed lossy integrator, CR2 : CF2 : CIN2 = 2 : 3 : 20 units of 100 fF |
 | sequencer | rtl/sequencer.sv | wakes bias, S/H, HPF (reset, then 130 cycles of fast-settle), then LPF |
 | tacvel | cells/tacvel.spice | top cell: the five analog blocks and their wire loads |
@@ -104,6 +105,15 @@ The noise script's C2 term was checked once against a seeded transient run of th
 stages with kT/C2 injected by trrandom (`make c2check`, runs/c2_noise_check.txt): the run's output is 0.986
 times the script's transfer from C2, with 1.3% of it unexplained, so the term reads 107.7 uVrms at 27 C in
 place of 109.3.
+
+The HPF OTA is now chopped at fclk/2 (cells/ota_hpf.spice, ports `chop` and `chop_bar`). The clock
+generator divides ph2 by two into `chop` and `chop_bar`, which toggle about 30 ns after ph2 falls with
+both low for about 30 ns, and the bench clocks carry the same state, so the top cell and the hpstep and
+startup benches run the chopper; loops and noise hold it in one state, as an AC analysis must. The switches
+on the HPF's outputs are lv NMOS of 0.15u x 0.3u, which keeps the OTA's loaded gain at 73 dB at fast_hot.
+The OTA's own benches, benches/ota_hpf_gain.sp and benches/ota_hpf_chop.sp, and benches/output_switch.sp
+are not in the sign-off configuration; their figures and commands are in runs/ota_hpf_chop.txt and
+runs/chopper.txt.
 
 ## Using it
 

@@ -137,6 +137,8 @@ Vhigh high 0 {vddd}
 * break each differential loop at the OTA inputs, Tian's method
 * The first run injects a series test voltage and the second a shunt test current, each +1 on the
 * p side and -1 on the n side. Loads follow the phase: S/H ph1 drives CIN, HPF ph1 adds the LPF input.
+* In HPF ph2 the S/H output and CF's plate float, so CIN and CF reach ground only through those
+* plates' wiring (100 fF and 5 fF): the summing node holds C1 and 0.1 pF more, not C1 and CIN.
 Ib_sh1 ib_sh1 0 5n
 Xsh1 gsh1p gsh1n xsh1p xsh1n osh1p osh1n vcm high 0 ib_sh1 en vdda vssa sh_diff cf=2p cx=0.05p cl=17.7p
 Vt_sh1p gsh1p xsh1p dc 0 ac 1
@@ -150,7 +152,7 @@ Vt_hpf1n ghpf1n xhpf1n dc 0 ac -1
 It_hpf1p 0 ghpf1p dc 0 ac 0
 It_hpf1n ghpf1n 0 dc 0 ac 0
 Ib_hpf2 ib_hpf2 0 5n
-Xhpf2 ghpf2p ghpf2n xhpf2p xhpf2n ohpf2p ohpf2n vcm 0 high ib_hpf2 en vdda vssa hpf_diff cf=17.5p cx=17.85p cl=0.65p
+Xhpf2 ghpf2p ghpf2n xhpf2p xhpf2n ohpf2p ohpf2n vcm 0 high ib_hpf2 en vdda vssa hpf_diff cf=17.5p cx=0.456p cl=0.65p
 Vt_hpf2p ghpf2p xhpf2p dc 0 ac 1
 Vt_hpf2n ghpf2n xhpf2n dc 0 ac -1
 It_hpf2p 0 ghpf2p dc 0 ac 0
@@ -182,7 +184,7 @@ Xcmhpf1 drive_chpf1 drive_ohpf1 ocmhpf1p ocmhpf1n vcm high 0 ib_cmhpf1 en vdda v
 Vc_hpf1 drive_chpf1 0 dc 0 ac 1
 Vo_hpf1 drive_ohpf1 vcm dc 0 ac 0
 Ib_cmhpf2 ib_cmhpf2 0 5n
-Xcmhpf2 drive_chpf2 drive_ohpf2 ocmhpf2p ocmhpf2n vcm 0 high ib_cmhpf2 en vdda vssa hpf_cm cf=17.5p cx=17.85p cl=0.65p
+Xcmhpf2 drive_chpf2 drive_ohpf2 ocmhpf2p ocmhpf2n vcm 0 high ib_cmhpf2 en vdda vssa hpf_cm cf=17.5p cx=0.456p cl=0.65p
 Vc_hpf2 drive_chpf2 0 dc 0 ac 1
 Vo_hpf2 drive_ohpf2 vcm dc 0 ac 0
 Ib_cmlpf1 ib_cmlpf1 0 5n
@@ -420,9 +422,24 @@ echo "hpf_cm_pm_deg = $&hpf_cm_pm_deg"
 echo "hpf_cm_ugf_hz = $&hpf_cm_ugf_hz"
 echo "lpf_cm_pm_deg = $&lpf_cm_pm_deg"
 echo "lpf_cm_ugf_hz = $&lpf_cm_ugf_hz"
+set run2 = $curplot
 setplot $run1
 echo "sh_gain_db = $&sh_gain_found"
 echo "hpf_gain_db = $&hpf_gain_found"
 echo "lpf_gain_db = $&lpf_gain_found"
+
+* write each differential loop's closed-loop gain for the noise bench
+* T/(1+T) carries the OTA's input noise to its summing node in that phase.
+setplot $run2
+let sh_ph1 = mag(t_sh1/(1+t_sh1))
+let sh_ph2 = mag(t_sh2/(1+t_sh2))
+let hpf_ph1 = mag(t_hpf1/(1+t_hpf1))
+let hpf_ph2 = mag(t_hpf2/(1+t_hpf2))
+let lpf_ph1 = mag(t_lpf1/(1+t_lpf1))
+let lpf_ph2 = mag(t_lpf2/(1+t_lpf2))
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata loops_closed.txt sh_ph1 sh_ph2 hpf_ph1 hpf_ph2 lpf_ph1 lpf_ph2
 .endc
 .end

@@ -22,7 +22,7 @@ reading of the plan added the case at the end.
      - serious
      - HPF unit of 350 fF with the specified unit counts (CF = 17.5 pF). The noise bench takes every
        term through its own discrete-time transfer.
-     - noise row at 27 C and 70 C (missed: 221 uVrms at 70 C, flicker of the HPF OTA, see doc/failures.rst);
+     - noise row at 27 C and 70 C (missed: 168.6 uVrms at 70 C unchopped, flicker of the HPF OTA, see doc/failures.rst);
        the C2 term checked once against a seeded transient run of the transistor HPF and LPF stages with
        kT/C2 injected by trrandom (make c2check, runs/c2_noise_check.txt): the run's output is 0.986 times
        the noise script's transfer from C2, with 1.3% of it left unexplained
@@ -111,8 +111,10 @@ means that the fix is planned but not built, and the row that covers it stays in
      - The noise estimate multiplied the flicker term twice and missed the ph1 white sample, the S/H
        OTA's second hold and the LPF OTA.
      - serious
-     - Open: each term through its own two-instant transfer, with the chopper.
-     - noise row; noise tests
+     - Each term through its own two-instant transfer (tacvel/noise.py): the HPF OTA's samples at the end
+       of ph1 and of ph2, the S/H's u1 - u2, the LPF OTA at the end of ph2 and of the next ph1, each loop
+       from the loops bench at the same temperature. Chopper part open until the chopped OTA lands.
+     - noise row; tests/test_noise.py, each term against a hand-derived answer
    * - 13
      - Gate tunnelling current of lv devices on the summing nodes and outputs moves the corner at
        fast_hot (0.166 Hz typ, 0.190 Hz fast_hot).
@@ -127,8 +129,9 @@ means that the fix is planned but not built, and the row that covers it stays in
    * - 15
      - The step bench drives CIN's lower plate in ph2, the product does not.
      - minor
-     - Open: feed CIN through the S/H's kind of output switch.
-     - hpstep
+     - Open for hpstep: feed CIN through the S/H's kind of output switch. The loops bench's HPF ph2
+       network now floats CIN and CF behind their plates' wiring.
+     - hpstep; loops
    * - 16
      - Figures without a record; a fast-settle window shorter than one fast time constant; the CM loop
        measured through an ideal source; floating nodes in power-down.
@@ -149,8 +152,9 @@ means that the fix is planned but not built, and the row that covers it stays in
    * - 19
      - The chopper adds a kT/C term from the input's gate-side capacitance.
      - serious
-     - Open: hold that capacitance to 50 to 100 fF.
-     - noise
+     - Open: hold that capacitance to 50 to 100 fF. The noise bench reads Cgg from the chopped OTA's
+       input and prints the term chopper_ktc.
+     - noise; tests/test_noise.py (chopper term against kT (CG/C1)/CF Cgg/C2)
    * - 20
      - Powering run B down saves no CPU, since both copies step together.
      - serious

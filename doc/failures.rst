@@ -31,10 +31,13 @@ still return to vcm, and they set the summing nodes' common mode.
 HPF flicker noise through the attenuated loop
 ---------------------------------------------
 The first noise estimate (noise bench, typ, 70 C) was 221 uVrms against the 150 uVrms limit, of which
-180 uVrms was flicker noise of the HPF OTA. The OTA's low-frequency input noise enters where C2 returns to
-the summing node, exactly as its offset does, and the loop gives it the gain CG/C1 = 50 below the corner.
-This is open: it needs a larger or PMOS input pair, or an arrangement that samples the OTA's offset and
-flicker noise on C2 as well.
+180 uVrms was flicker noise of the HPF OTA. That estimate multiplied the flicker by the ph2 noise gain on
+top of the loop gain. With each term through its own two-instant transfer (runs/noise_estimate.txt), the
+unchopped first cut reads 156.7 uVrms at 27 C and 168.6 uVrms at 70 C, of which the HPF OTA's flicker is
+84.1 and 91.8 uVrms: the OTA's low-frequency input noise enters where C2 returns to the summing node,
+exactly as its offset does, and the loop gives it the gain CG/C1 = 50 below the corner. Only 21% of that
+flicker power comes from the input pair (43% from the sinks, 36% from the folding sources). This is open
+until the chopped HPF OTA lands, which moves the flicker of every device inside the chopper to fclk/2.
 
 HPF corner high at fast_hot
 ---------------------------

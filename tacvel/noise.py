@@ -487,18 +487,23 @@ def device_flicker_terms(devices, front):
     return dict(sorted(terms.items(), key=lambda item: -item[1]))
 
 
-def c2_response(front, held):
-    """q(n) for the differential volts held on C2 each cycle, through front.from_c2.
+def respond(front, transfer, sequence):
+    """The response of transfer(f) to one value a cycle, from rest.
 
-    held[n] enters like a(n-1) in cycle n. The filter runs in the frequency domain, padded by 40 time
-    constants of the loss k, so the response of one sample has died out before it wraps.
+    The filter runs in the frequency domain, padded by 40 time constants of the loss k, so the response
+    of one sample has died out before it wraps.
     """
-    held = np.asarray(held, dtype=float)
-    if held.ndim != 1 or held.size < 2 or not np.all(np.isfinite(held)):
-        raise NoiseError("C2 samples must be a finite sequence of two or more values")
-    length = held.size + int(np.ceil(40 / front.leak))
+    sequence = np.asarray(sequence, dtype=float)
+    if sequence.ndim != 1 or sequence.size < 2 or not np.all(np.isfinite(sequence)):
+        raise NoiseError("a noise sequence must be a finite sequence of two or more values")
+    length = sequence.size + int(np.ceil(40 / front.leak))
     frequency = np.fft.rfftfreq(length, 1 / front.clock_hz)
-    return np.fft.irfft(np.fft.rfft(held, length) * front.from_c2(frequency), length)[:held.size]
+    return np.fft.irfft(np.fft.rfft(sequence, length) * transfer(frequency), length)[:sequence.size]
+
+
+def c2_response(front, held):
+    """q(n) for the differential volts held on C2 each cycle, through front.from_c2; held[n] enters like a(n-1)."""
+    return respond(front, front.from_c2, held)
 
 
 def read_spectrum(path):

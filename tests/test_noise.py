@@ -10,7 +10,7 @@ import pytest
 
 from tacvel.noise import (BOLTZMANN, LOOPS, TERMS, FrontEnd, Loop, NoiseError, c2_response, chopped_flicker_moved,
                           device_flicker_terms, held_variance, noise_terms, read_devices, read_loops, read_spectrum,
-                          white_in_band)
+                          respond, white_in_band)
 
 ROOT = Path(__file__).resolve().parents[1]
 HOT_K = 343.15
@@ -75,13 +75,6 @@ def write_loops_file(path, poles):
     path.write_text("\n".join(lines) + "\n")
 
 
-def respond(transfer, sequence, front):
-    """The causal response of `transfer` to `sequence`, padded by 40 time constants of the HPF loss."""
-    length = len(sequence) + int(np.ceil(40 / front.leak))
-    frequency = np.fft.rfftfreq(length, 1 / front.clock_hz)
-    return np.fft.irfft(np.fft.rfft(sequence, length) * transfer(frequency), length)[:len(sequence)]
-
-
 # charge equations
 
 def test_hpf_transfers_follow_the_charges():
@@ -98,8 +91,8 @@ def test_hpf_transfers_follow_the_charges():
         # balance ph2: CIN and CF float, C1 grounded, CG on y2, C2 gone with C2 s1
         y2[n] = ((c1 + cg + cp) * s2[n] - (c1 * (s1[n] - y1[n]) + (cg + cp) * s1[n])) / cg
         kept = cin * (s1[n] - x[n]) + cf * (s1[n] - y1[n]) + (c1 + cg + cp) * s2[n] - cg * y2[n] + c2 * y2[n]
-    expected = (respond(front.hpf, x, front) + respond(front.hpf_from_ph1_sum, s1, front)
-                + respond(front.hpf_from_ph2_sum, s2, front))
+    expected = (respond(front, front.hpf, x) + respond(front, front.hpf_from_ph1_sum, s1)
+                + respond(front, front.hpf_from_ph2_sum, s2))
     # The first sample differs: the transfer from x assumes x(-1) = 0 was held on CIN, as the loop was.
     assert np.allclose(y1[1:], expected[1:], atol=1e-9 * np.max(np.abs(y1)))
 
@@ -120,7 +113,7 @@ def test_lpf_transfers_follow_the_charges():
         q2[n] = ((cf2 + cin2 + cr2 + cp) * u2[n] - before) / (cf2 + cr2)
         kept = cf2 * (u2[n] - q2[n]) + cp * u2[n]
     # read q at the next ph1
-    expected = (respond(front.lpf, y, front) + respond(front.lpf_from_ph2_sum, u2, front))[:-1] \
+    expected = (respond(front, front.lpf, y) + respond(front, front.lpf_from_ph2_sum, u2))[:-1] \
         + front.lpf_held_gain * u1[1:]
     assert np.allclose(q1[1:], expected, atol=1e-9 * np.max(np.abs(q1)))
 
@@ -526,3 +519,10 @@ def test_c2_response_rejects_a_bad_sequence():
         c2_response(FrontEnd(), [1.0])
     with pytest.raises(NoiseError, match="finite sequence"):
         c2_response(FrontEnd(), [0.0, float("nan"), 1.0])
+
+
+def test_respond_follows_a_first_order_recurrence():
+    """respond() through 1/(1 - 0.5 z^-1) gives 0.5^n for one unit at cycle 0."""
+    front = FrontEnd()
+    out = respond(front, lambda f: 1 / (1 - 0.5 * front.delay(f)), np.eye(1, 20)[0])
+    assert out == pytest.approx(0.5 ** np.arange(20), abs=1e-12)

@@ -596,6 +596,9 @@ def main(argv=None):
     parser.add_argument("--chopped", nargs="*", default=None,
                         help="devices inside the HPF OTA's chopper, as named in --hpf-devices")
     parser.add_argument("--cgg-f", type=float, help="gate-side capacitance of one chopped input, farads")
+    for name in ("sh", "hpf", "lpf"):
+        parser.add_argument(f"--{name}-input-f", type=float, default=0.0,
+                            help=f"input capacitance of the {name.upper()} OTA, farads, beside its node's wiring")
     parser.add_argument("--loops", help="loops_closed.txt from the loops bench at the same temperature")
     parser.add_argument("--exclude", nargs="*", default=[], choices=TERMS, help="terms to leave out")
     parser.add_argument("--hpf-unit-f", type=float, default=HPF_UNIT_F, help="HPF unit capacitor in farads")
@@ -620,7 +623,10 @@ def main(argv=None):
             chopped = chopped_part(read_devices(arguments.hpf_devices), arguments.chopped)
 
         # estimate each term
-        front = FrontEnd.with_unit(arguments.hpf_unit_f, cgg=arguments.cgg_f)
+        front = FrontEnd.with_unit(arguments.hpf_unit_f, cgg=arguments.cgg_f,
+                                   hpf_sum=HPF_SUM_WIRE_F + arguments.hpf_input_f,
+                                   lpf_sum=LPF_SUM_WIRE_F + arguments.lpf_input_f,
+                                   sh_hold=SH_HOLD_WIRE_F + arguments.sh_input_f)
         say(f"estimating at {arguments.temp:.2f} K with a {arguments.hpf_unit_f * 1e15:.4g} fF unit")
         terms = noise_terms(arguments.temp, front=front, loops=loops, chopped=chopped,
                             exclude=arguments.exclude, **spectra)

@@ -526,3 +526,34 @@ def test_respond_follows_a_first_order_recurrence():
     front = FrontEnd()
     out = respond(front, lambda f: 1 / (1 - 0.5 * front.delay(f)), np.eye(1, 20)[0])
     assert out == pytest.approx(0.5 ** np.arange(20), abs=1e-12)
+
+
+def test_cli_splits_a_chopped_otas_devices(tmp_path):
+    """With --chopped the named devices' flicker moves to fclk/2; without --hpf-devices the command fails."""
+    frequency = np.geomspace(1e-5, 1e8, 261)
+    density = np.sqrt(1e-14 + 1e-12 / frequency)
+    names = []
+    for name in ("sh", "hpf", "lpf"):
+        names += [f"--{name}", str(tmp_path / f"{name}.txt")]
+        write_noise_file(tmp_path / f"{name}.txt", frequency, density)
+    write_loops_file(tmp_path / "loops_closed.txt", {name: 5e3 for name in LOOPS})
+    # give the pair 3/4 of the output power and a cascode the rest
+    header = ("frequency frequency inoise_spectrum onoise_n.xota.xminput_a.nsg13_lv_nmos"
+              " onoise_n.xota.xminput_a.nsg13_lv_nmos_flicker onoise_n.xota.xmcascode_pp.nsg13_lv_pmos"
+              " onoise_n.xota.xmcascode_pp.nsg13_lv_pmos_idid onoise_spectrum")
+    rows = [f"{f:.10e} {f:.10e} {d:.10e} {math.sqrt(0.75) * 10 * d:.10e} 0 {0.5 * 10 * d:.10e} 0 {10 * d:.10e}"
+            for f, d in zip(frequency, density)]
+    (tmp_path / "devices.txt").write_text("\n".join([header, *rows]) + "\n")
+    common = ["--temp", str(ROOM_K), "--loops", str(tmp_path / "loops_closed.txt"), *names]
+    result = run_cli(*common, "--chopped", "xminput_a", "--cgg-f", "50e-15")
+    assert result.returncode != 0 and "--chopped needs --hpf-devices" in result.stderr
+    result = run_cli(*common, "--chopped", "xminput_a", "--cgg-f", "50e-15",
+                     "--hpf-devices", str(tmp_path / "devices.txt"))
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    whole = run_cli(*common)
+    unchopped = dict(line.split(" = ") for line in whole.stdout.splitlines())
+    assert float(printed["vn_hpf_flicker_uvrms"]) == pytest.approx(float(unchopped["vn_hpf_flicker_uvrms"]) / 2,
+                                                                    rel=1e-3)
+    assert float(printed["hpf_flicker_at_half_clock_uvrms"]) > 0
+    assert float(printed["vn_chopper_ktc_uvrms"]) > 0

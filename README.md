@@ -77,7 +77,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing it
 | `make test` | builds the sequencer for co-simulation and runs the tests, exactly as CI does |
 | `make sim BENCH=hpstep CORNER=fast_hot` | runs one bench at one corner |
 | `make clocks` | writes the bench clocks, `benches/include/clocks.inc`, from `scripts/write_bench_clocks.py` |
-| `make c2check` | checks the noise script's C2 term against a seeded transient run at typ (about 25 minutes) and writes `runs/c2_noise_check.txt` |
+| `make c2check` | checks the noise script's transfers from C2 and from the HPF OTA's two noise instants against a seeded transient run at typ (about 25 minutes) and writes `runs/c2_noise_check.txt` |
 | `bash .ci/run` | installs what CI needs, runs the tests and `signoff run` on every configuration |
 
 Python packages (numpy, scipy, matplotlib, pytest) come from PyPI into `build/venv`, which `make` sets up.
@@ -86,6 +86,15 @@ The chain bench is `scripts/chain_bench.py`. It writes runs A and B from `benche
 folder with its own sequencer, starts both as one-thread ngspice processes side by side, and measures both
 once they end. Each run goes once, with the deck's fixed options: a stopped run fails the bench, and
 nothing retries it. The other benches are plain decks with a post script where a fit is needed.
+
+The noise bench is `scripts/noise_bench.py`. It runs `.noise` on each OTA and reads its input capacitance,
+runs `benches/loops.sp` at the same temperature for each phase's closed-loop gain, and takes every term
+through its own transfer in `tacvel/noise.py`: each source where it is sampled (the HPF OTA at the end of
+ph1 and of ph2, the S/H's OTA twice, the LPF OTA at the end of ph2 and of the next ph1), its white part as
+independent samples and its flicker with the instants correlated. A chopped HPF OTA moves the flicker of
+the devices inside its chopper to fclk/2 (printed as `hpf_flicker_at_half_clock_uvrms`, outside the total),
+adds the chopper's kT/C term from its input's gate-side capacitance, and lists the devices left unchopped.
+The figures are recorded in `runs/noise_estimate.txt`.
 
 ## CPU time
 

@@ -19,7 +19,7 @@ SH_HOLD_WIRE_F = 30e-15
 
 # name the terms of the total, in print order
 TERMS = ("c2_ktc", "chopper_ktc", "hpf_ota", "hpf_flicker", "hpf_chopped_flicker",
-         "sh_ktc", "sh_ota", "sh_flicker", "lpf_ktc", "lpf_ota", "lpf_flicker")
+         "sh_ktc", "sh_ota", "sh_flicker", "lpf_ktc", "lpf_reset_ktc", "lpf_ota", "lpf_flicker")
 CHOPPER_TERMS = ("chopper_ktc", "hpf_chopped_flicker")
 SPECTRUM_TERMS = {"sh": ("sh_ota", "sh_flicker"), "hpf": ("hpf_ota", "hpf_flicker", "hpf_chopped_flicker"),
                   "lpf": ("lpf_ota", "lpf_flicker")}
@@ -395,6 +395,8 @@ def noise_terms(temperature_k, sh=None, hpf=None, lpf=None, loops=None, front=No
       sh_ktc    one kT/C sample a cycle on the 2 pF hold capacitor, entering like x(n).
       sh_ota, sh_flicker  S/H OTA noise held twice by the flip-around, u1(n) - u2(n-1).
       lpf_ktc   CIN2 samples kT/C twice a cycle: a charge of variance 2 kT CIN2 a side entering like CIN2 y(n).
+      lpf_reset_ktc  CR2 leaves and joins the LPF summing node as CIN2 does, reset at the end of ph1 and
+                opened first at its output end in ph2: a charge of variance 2 kT CR2 a side, entering alike.
       lpf_ota, lpf_flicker  LPF OTA noise at the end of ph2 and of the next ph1, where q is read.
 
     The closed-form estimate of c2_ktc is kT (CG/C1)/CF, 116 uV at 70 C for CF = 17.5 pF; through its
@@ -446,6 +448,8 @@ def noise_terms(temperature_k, sh=None, hpf=None, lpf=None, loops=None, front=No
         output["sh_flicker"] = flicker_in_band(flicker_excess(spectra["sh"], front), front.instants("sh"), front)
     if "lpf_ktc" in included:
         output["lpf_ktc"] = 2 * white_in_band(2 * kt / front.cin2, front.lpf, front)
+    if "lpf_reset_ktc" in included:
+        output["lpf_reset_ktc"] = 2 * white_in_band(2 * kt * front.cr2 / front.cin2 ** 2, front.lpf, front)
     if "lpf_ota" in included:
         output["lpf_ota"] = white_of_instants(spectra["lpf"], loops, front.instants("lpf"), front)
     if "lpf_flicker" in included:

@@ -313,6 +313,12 @@ def test_lpf_term_over_full_band():
     assert terms["lpf_ktc"] == pytest.approx(1e6 * math.sqrt(closed), rel=1e-3)
 
 
+def test_lpf_reset_term_against_input_term():
+    """CR2's two kT/C charges enter as CIN2's do: CR2/CIN2 = 0.1 of the lpf_ktc power."""
+    terms = noise_terms(HOT_K, exclude=only("lpf_ktc", "lpf_reset_ktc"))
+    assert (terms["lpf_reset_ktc"] / terms["lpf_ktc"]) ** 2 == pytest.approx(0.1, rel=1e-9)
+
+
 def test_ktc_terms_scale_with_temperature_and_unit():
     """kT/C terms grow as sqrt(T); the C2 term falls as 1/sqrt(unit)."""
     kt_c = only("c2_ktc", "sh_ktc", "lpf_ktc")

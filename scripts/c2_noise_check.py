@@ -151,14 +151,15 @@ def regressors(front, held, ota_ph1, ota_ph2):
     held[n] is C2's, entering like a(n-1) through front.from_c2. ota_ph1[n] and ota_ph2[n] are the
     summing nodes' differential volts in ph1 and ph2 of cycle n; they reach y through hpf_from_ph1_sum
     and hpf_from_ph2_sum, and the LPF read at the end of ph1 adds the cycle that from_c2 already holds.
-    The source sits outside the OTA's gates, so its input capacitance is no load on it, and the summing
-    nodes keep only their wiring (FrontEnd's default).
+    The LPF takes the HPF's outputs crossed, so the run's output is minus the model's q. The source sits
+    outside the OTA's gates, so its input capacitance is no load on it, and the summing nodes keep only
+    their wiring (FrontEnd's default).
     """
-    return {"c2": noise.respond(front, front.from_c2, held),
-            "ota_ph1": noise.respond(front, lambda f: front.delay(f) * front.hpf_from_ph1_sum(f) * front.lpf(f),
-                                     ota_ph1),
-            "ota_ph2": noise.respond(front, lambda f: front.delay(f) * front.hpf_from_ph2_sum(f) * front.lpf(f),
-                                     ota_ph2)}
+    return {"c2": -noise.respond(front, front.from_c2, held),
+            "ota_ph1": -noise.respond(front, lambda f: front.delay(f) * front.hpf_from_ph1_sum(f) * front.lpf(f),
+                                      ota_ph1),
+            "ota_ph2": -noise.respond(front, lambda f: front.delay(f) * front.hpf_from_ph2_sum(f) * front.lpf(f),
+                                      ota_ph2)}
 
 
 def fit(difference, predicted, skip=5, lags=range(-2, 3)):
@@ -194,6 +195,48 @@ def finish(folder, label, process):
     say(f"run {label} ended with code {code}")
     if code != 0 or re.search(r"Timestep too small|^\s*Error|simulation\(s\) aborted", log, re.M):
         raise CheckError(f"run {label} failed; see {label}/run.log")
+
+
+def measure(folder, kelvin, sigma):
+    """The check's figures from the two runs in folder."""
+    # sample the LPF output and the sources
+    waves = {label: read_waves(folder / label / "c2noise.txt",
+                               ("outp", "outn", "source_p", "source_n", "ota_source"), tie=1e-15)
+             for label in ("noise", "quiet")}
+    first, stop = FIRST_CYCLE, CYCLES
+    outputs = {label: cycle_samples(run, run["outp"] - run["outn"], first, stop, PERIOD_S, SAMPLE_DELAY_S)
+               for label, run in waves.items()}
+    difference = outputs["noise"] - outputs["quiet"]
+    held = (held_per_cycle(waves["noise"], "source_p", first, stop)
+            - held_per_cycle(waves["noise"], "source_n", first, stop))
+    # The summing nodes part by minus the source: the OTA holds sum_n at sum_p plus the source.
+    ota_ph1 = -cycle_samples(waves["noise"], "ota_source", first, stop, PERIOD_S, 100e-6)
+    ota_ph2 = -cycle_samples(waves["noise"], "ota_source", first, stop, PERIOD_S, 300e-6)
+    say(f"held charge {np.std(held) * 1e6:.4g} uV rms a cycle, expected {2 * sigma * 1e6:.4g} uV;"
+        f" OTA source {np.std(ota_ph1) * 1e6:.4g} and {np.std(ota_ph2) * 1e6:.4g} uV rms in ph1 and ph2")
+
+    # take the sources through the noise script's transfers; find the cycle offset and gains
+    front = noise.FrontEnd()
+    predicted = regressors(front, held, ota_ph1, ota_ph2)
+    lag, gains, residual = fit(difference, predicted)
+
+    # compare the term itself
+    terms = noise.noise_terms(kelvin, front=front, exclude=[term for term in noise.TERMS if term != "c2_ktc"])
+    parts = {name: np.std(values) for name, values in predicted.items()}
+    figures = {"cycles": f"{stop - first}",
+               "difference_rms_mv": f"{np.std(difference) * 1e3:.4g}",
+               "predicted_rms_mv": f"{np.std(sum(predicted.values())) * 1e3:.4g}",
+               "c2_predicted_rms_mv": f"{parts['c2'] * 1e3:.4g}",
+               "ota_ph1_predicted_rms_mv": f"{parts['ota_ph1'] * 1e3:.4g}",
+               "ota_ph2_predicted_rms_mv": f"{parts['ota_ph2'] * 1e3:.4g}",
+               "transfer_gain": f"{gains['c2']:.4f}",
+               "ota_ph1_gain": f"{gains['ota_ph1']:.4f}",
+               "ota_ph2_gain": f"{gains['ota_ph2']:.4f}",
+               "transfer_lag_cycles": f"{lag}",
+               "residual_fraction": f"{residual:.4f}",
+               "c2_term_uvrms": f"{terms['c2_ktc']:.4g}",
+               "c2_term_from_run_uvrms": f"{terms['c2_ktc'] * abs(gains['c2']):.4g}"}
+    return figures
 
 
 def main(argv=None):
@@ -232,49 +275,14 @@ def main(argv=None):
         say(f"sources of {sigma * 1e6:.4g} uV sigma ({SCALE:g} times kT/C2 at {kelvin:.2f} K) on C2 and"
             f" {OTA_SIGMA_V * 1e6:.4g} uV at the OTA input, seed {SEED}, {CYCLES} cycles")
 
-        # run both
+        # run both and measure
         run_all(folder, runs, arguments.serial)
-
-        # sample the LPF output and the sources
-        waves = {label: read_waves(folder / label / "c2noise.txt",
-                                   ("outp", "outn", "source_p", "source_n", "ota_source"), tie=1e-15)
-                 for label in runs}
-        first, stop = FIRST_CYCLE, CYCLES
-        outputs = {label: cycle_samples(run, run["outp"] - run["outn"], first, stop, PERIOD_S, SAMPLE_DELAY_S)
-                   for label, run in waves.items()}
-        difference = outputs["noise"] - outputs["quiet"]
-        held = (held_per_cycle(waves["noise"], "source_p", first, stop)
-                - held_per_cycle(waves["noise"], "source_n", first, stop))
-        # The summing nodes part by minus the source: the OTA holds sum_n at sum_p plus the source.
-        ota_ph1 = -cycle_samples(waves["noise"], "ota_source", first, stop, PERIOD_S, 100e-6)
-        ota_ph2 = -cycle_samples(waves["noise"], "ota_source", first, stop, PERIOD_S, 300e-6)
-        say(f"held charge {np.std(held) * 1e6:.4g} uV rms a cycle, expected {2 * sigma * 1e6:.4g} uV;"
-            f" OTA source {np.std(ota_ph1) * 1e6:.4g} and {np.std(ota_ph2) * 1e6:.4g} uV rms in ph1 and ph2")
+        figures = measure(folder, kelvin, sigma)
     except (CheckError, WaveError, noise.NoiseError, OSError) as error:
         say(f"error: {error}")
         return 1
 
-    # take the sources through the noise script's transfers; find the cycle offset and gains
-    front = noise.FrontEnd()
-    predicted = regressors(front, held, ota_ph1, ota_ph2)
-    lag, gains, residual = fit(difference, predicted)
-
-    # compare the term itself
-    terms = noise.noise_terms(kelvin, front=front, exclude=[term for term in noise.TERMS if term != "c2_ktc"])
-    parts = {name: np.std(values) for name, values in predicted.items()}
-    figures = {"cycles": f"{stop - first}",
-               "difference_rms_mv": f"{np.std(difference) * 1e3:.4g}",
-               "predicted_rms_mv": f"{np.std(sum(predicted.values())) * 1e3:.4g}",
-               "c2_predicted_rms_mv": f"{parts['c2'] * 1e3:.4g}",
-               "ota_ph1_predicted_rms_mv": f"{parts['ota_ph1'] * 1e3:.4g}",
-               "ota_ph2_predicted_rms_mv": f"{parts['ota_ph2'] * 1e3:.4g}",
-               "transfer_gain": f"{gains['c2']:.4f}",
-               "ota_ph1_gain": f"{gains['ota_ph1']:.4f}",
-               "ota_ph2_gain": f"{gains['ota_ph2']:.4f}",
-               "transfer_lag_cycles": f"{lag}",
-               "residual_fraction": f"{residual:.4f}",
-               "c2_term_uvrms": f"{terms['c2_ktc']:.4g}",
-               "c2_term_from_run_uvrms": f"{terms['c2_ktc'] * abs(gains['c2']):.4g}"}
+    # print the figures
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0

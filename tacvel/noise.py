@@ -125,11 +125,18 @@ class FrontEnd:
         return -self.cin * (1 - self.delay(frequency)) / self.hpf_pole(frequency)
 
     def hpf_from_charge(self, frequency):
-        """y per coulomb handed to the summing node at the start of ph1: z^-1 / ((CF + C1)(1 - (1 - k) z^-1))."""
-        return self.delay(frequency) / self.hpf_pole(frequency)
+        """y per coulomb added to the summing node at the start of ph1: -z^-1 / ((CF + C1)(1 - (1 - k) z^-1)).
+
+        The summing node's charge Q fixes the ph1 output, (CF + C1) y = Cs1 s - CIN x - Q.
+        """
+        return -self.delay(frequency) / self.hpf_pole(frequency)
 
     def hpf_from_c2(self, frequency):
-        """y per volt held on C2, entering like a(n-1): -C2 z^-1 / ((CF + C1)(1 - (1 - k) z^-1))."""
+        """y per volt held on C2, entering like a(n-1): C2 z^-1 / ((CF + C1)(1 - (1 - k) z^-1)).
+
+        The volts held are C2's source in ph2 less its source in the next ph1; they take C2 times
+        themselves off the summing node.
+        """
         return -self.c2 * self.hpf_from_charge(frequency)
 
     def hpf_from_ph1_sum(self, frequency):

@@ -78,10 +78,11 @@ def write_loops_file(path, poles):
 # charge equations
 
 def test_hpf_transfers_follow_the_charges():
-    """The HPF output from x, s1 and s2 matches a cycle-by-cycle charge balance of the summing node."""
+    """The HPF output from x, s1, s2 and added charge matches a cycle-by-cycle charge balance of the summing node."""
     front = FrontEnd(hpf_sum=0.4e-12)
     generator = np.random.default_rng(1)
     x, s1, s2 = (generator.normal(size=600) for _ in range(3))
+    charge = 1e-12 * generator.normal(size=600)
     cin, cf, c1, c2, cg, cp = front.cin, front.cf, front.c1, front.c2, front.cg, front.hpf_sum
     y1, y2 = np.zeros(600), np.zeros(600)
     kept = 0.0
@@ -90,9 +91,11 @@ def test_hpf_transfers_follow_the_charges():
         y1[n] = ((cin + cf + c1 + cg + c2 + cp) * s1[n] - cin * x[n] - kept) / (cf + c1)
         # balance ph2: CIN and CF float, C1 grounded, CG on y2, C2 gone with C2 s1
         y2[n] = ((c1 + cg + cp) * s2[n] - (c1 * (s1[n] - y1[n]) + (cg + cp) * s1[n])) / cg
-        kept = cin * (s1[n] - x[n]) + cf * (s1[n] - y1[n]) + (c1 + cg + cp) * s2[n] - cg * y2[n] + c2 * y2[n]
+        # carry the node's charge into the next ph1, with the charge added there
+        kept = (cin * (s1[n] - x[n]) + cf * (s1[n] - y1[n]) + (c1 + cg + cp) * s2[n] - cg * y2[n] + c2 * y2[n]
+                + charge[n])
     expected = (respond(front, front.hpf, x) + respond(front, front.hpf_from_ph1_sum, s1)
-                + respond(front, front.hpf_from_ph2_sum, s2))
+                + respond(front, front.hpf_from_ph2_sum, s2) + respond(front, front.hpf_from_charge, charge))
     # The first sample differs: the transfer from x assumes x(-1) = 0 was held on CIN, as the loop was.
     assert np.allclose(y1[1:], expected[1:], atol=1e-9 * np.max(np.abs(y1)))
 
@@ -502,7 +505,7 @@ def test_cli_fails_on_missing_or_garbled_file(tmp_path):
 # C2 check
 
 def test_c2_response_follows_the_difference_equations():
-    # one volt held on C2 in cycle 3: y steps by -C2/(CF + C1) one cycle later, then decays by 1 - k
+    # one volt held on C2 in cycle 3: y steps by C2/(CF + C1) one cycle later, then decays by 1 - k
     front = FrontEnd()
     held = np.zeros(400)
     held[3] = 1.0
@@ -513,10 +516,10 @@ def test_c2_response_follows_the_difference_equations():
     y = np.zeros(held.size)
     expected = np.zeros(held.size)
     for n in range(1, held.size):
-        y[n] = (1 - front.leak) * y[n - 1] - step * held[n - 1]
+        y[n] = (1 - front.leak) * y[n - 1] + step * held[n - 1]
         expected[n] = pole * expected[n - 1] + gain * y[n]
     assert np.allclose(q, expected, atol=1e-9 * step * gain)
-    assert q[4] == pytest.approx(-step * gain, rel=1e-6)
+    assert q[4] == pytest.approx(step * gain, rel=1e-6)
     assert q[3] == pytest.approx(0, abs=1e-12)
 
 

@@ -22,10 +22,12 @@ reading of the plan added the case at the end.
      - serious
      - HPF unit of 350 fF with the specified unit counts (CF = 17.5 pF). The noise bench takes every
        term through its own discrete-time transfer.
-     - noise row at 27 C and 70 C (missed: 168.6 uVrms at 70 C unchopped, flicker of the HPF OTA, see doc/failures.rst);
+     - noise row at 27 C and 70 C (missed: 169.0 uVrms at 70 C unchopped, flicker of the HPF OTA, see doc/failures.rst);
        the C2 term checked once against a seeded transient run of the transistor HPF and LPF stages with
-       kT/C2 injected by trrandom (make c2check, runs/c2_noise_check.txt): the run's output is 0.986 times
-       the noise script's transfer from C2, with 1.3% of it left unexplained
+       kT/C2 injected by trrandom (make c2check, runs/c2_noise_check.txt), with a third source at the HPF
+       OTA's input and CIN floating in ph2: the run's output is 0.993 times the noise script's transfer
+       from C2, 0.997 and 1.000 times its transfers from the summing nodes at the end of ph1 and of ph2,
+       with 0.3% of it left unexplained
    * - 2
      - Switch leakage acts as a conductance beside the 17.5 pS loop and moves the corner. An off switch
        with 50 mV across it at ff, 70 C can pass about 1 pS.

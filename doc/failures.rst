@@ -33,11 +33,13 @@ HPF flicker noise through the attenuated loop
 The first noise estimate (noise bench, typ, 70 C) was 221 uVrms against the 150 uVrms limit, of which
 180 uVrms was flicker noise of the HPF OTA. That estimate multiplied the flicker by the ph2 noise gain on
 top of the loop gain. With each term through its own two-instant transfer (runs/noise_estimate.txt), the
-unchopped first cut reads 156.7 uVrms at 27 C and 168.6 uVrms at 70 C, of which the HPF OTA's flicker is
+unchopped first cut reads 157.1 uVrms at 27 C and 169.0 uVrms at 70 C, of which the HPF OTA's flicker is
 84.1 and 91.8 uVrms: the OTA's low-frequency input noise enters where C2 returns to the summing node,
 exactly as its offset does, and the loop gives it the gain CG/C1 = 50 below the corner. Only 21% of that
 flicker power comes from the input pair (43% from the sinks, 36% from the folding sources). This is open
-until the chopped HPF OTA lands, which moves the flicker of every device inside the chopper to fclk/2.
+until the chopped HPF OTA lands, which moves the flicker of every device inside the chopper to fclk/2: with
+the chopped OTA of branch issue6-ota the same bench reads 139.7 uVrms at 27 C and 148.8 uVrms at 70 C, with
+the chopper's kT/C term 44 uVrms for its 50 fF gate-side capacitance (runs/noise_estimate.txt).
 
 HPF corner high at fast_hot
 ---------------------------

@@ -22,11 +22,12 @@ reading of the plan added the case at the end.
      - serious
      - HPF unit of 350 fF with the specified unit counts (CF = 17.5 pF). The noise bench takes every
        term through its own discrete-time transfer.
-     - noise row at 27 C and 70 C (missed: 221 uVrms at 70 C in the CI run of commit 6d2a10f, schematic,
-       flicker of the HPF OTA, see doc/failures.rst);
+     - noise row at 27 C and 70 C (missed: 169.0 uVrms at 70 C unchopped, flicker of the HPF OTA, see doc/failures.rst);
        the C2 term checked once against a seeded transient run of the transistor HPF and LPF stages with
-       kT/C2 injected by trrandom (make c2check, runs/c2_noise_check.txt, schematic): the run's output is
-       0.986 times the noise script's transfer from C2, with 1.3% of it left unexplained
+       kT/C2 injected by trrandom (make c2check, runs/c2_noise_check.txt), with a third source at the HPF
+       OTA's input and CIN floating in ph2: the run's output is 0.993 times the noise script's transfer
+       from C2, 0.997 and 1.000 times its transfers from the summing nodes at the end of ph1 and of ph2,
+       with 0.3% of it left unexplained
    * - 2
      - Switch leakage acts as a conductance beside the 17.5 pS loop and moves the corner. An off switch
        with 50 mV across it at ff, 70 C can pass about 1 pS.
@@ -106,40 +107,39 @@ means that the fix is planned but not built, and the row that covers it stays in
    * - 11
      - The HPF OTA's offset, times CG/C1 and the LPF's 10, fills the output swing under mismatch.
      - serious
-     - Chopper-stabilised HPF OTA, its state divided by two from ph2 in the clock generator
-       (runs/ota_hpf_chop.txt, runs/chopper.txt). The output offset row is open.
-     - hpstep offset_mv under mismatch; hpf_offset row
+     - Open: chopper-stabilised HPF OTA.
+     - hpf_offset row, with the chopper
    * - 12
      - The noise estimate multiplied the flicker term twice and missed the ph1 white sample, the S/H
        OTA's second hold and the LPF OTA.
      - serious
-     - Open: each term through its own two-instant transfer, with the chopper.
-     - noise row; noise tests
+     - Each term through its own two-instant transfer (tacvel/noise.py): the HPF OTA's samples at the end
+       of ph1 and of ph2, the S/H's u1 - u2, the LPF OTA at the end of ph2 and of the next ph1, each loop
+       from the loops bench at the same temperature. Chopper part open until the chopped OTA lands.
+     - noise row; tests/test_noise.py, each term against a hand-derived answer
    * - 13
      - Gate tunnelling current of lv devices on the summing nodes and outputs moves the corner at
-       fast_hot (0.166 Hz typ, 0.190 Hz fast_hot; hpstep, CI run of commit 6d2a10f, schematic).
+       fast_hot (0.166 Hz typ, 0.190 Hz fast_hot).
      - serious
-     - Outputs: switches of 0.15u x 0.3u, loaded gain 73.1 dB at fast_hot (runs/chopper.txt). Summing
-       nodes: open.
-     - hp_corner at fast_hot; benches/ota_hpf_gain.sp; switchleak with gate current
+     - Open: least thin-oxide gate area on those nodes; loaded gain row.
+     - hp_corner at fast_hot; switchleak with gate current
    * - 14
-     - The corner depends on ph1 settling (+9.3% at 0.7 times the HPF bias, runs/hpstep_bias70.txt,
-       schematic).
+     - The corner depends on ph1 settling (+9.3% at 0.7 times the HPF bias).
      - serious
      - Open: more ph1 settling margin within the supply row.
      - runs/hpstep_bias70.txt; hp_corner
    * - 15
      - The step bench drives CIN's lower plate in ph2, the product does not.
      - minor
-     - Open: feed CIN through the S/H's kind of output switch.
-     - hpstep
+     - Open for hpstep: feed CIN through the S/H's kind of output switch. The loops bench's HPF ph2
+       network now floats CIN and CF behind their plates' wiring.
+     - hpstep; loops
    * - 16
      - Figures without a record; a fast-settle window shorter than one fast time constant; the CM loop
        measured through an ideal source; floating nodes in power-down.
      - minor
      - Fast-settle window of 130 cycles, 2.6 fast time constants, set from the 12 mV that the 40-cycle
-       window left at the output (a chain run at typ with the 40-cycle window, stopped at cycle 375 and not
-       kept). Power-down nodes: open, the chain starts with uic.
+       window left at the output (chain, typ). Power-down nodes: open, the chain starts with uic.
      - chain settle_cycles
    * - 17
      - A chopper at the gates and folding nodes only leaves the sinks and folding sources unchopped.
@@ -154,8 +154,9 @@ means that the fix is planned but not built, and the row that covers it stays in
    * - 19
      - The chopper adds a kT/C term from the input's gate-side capacitance.
      - serious
-     - Open: hold that capacitance to 50 to 100 fF.
-     - noise
+     - Open: hold that capacitance to 50 to 100 fF. The noise bench reads Cgg from the chopped OTA's
+       input and prints the term chopper_ktc.
+     - noise; tests/test_noise.py (chopper term against kT (CG/C1)/CF Cgg/C2)
    * - 20
      - Powering run B down saves no CPU, since both copies step together.
      - serious

@@ -7,6 +7,7 @@ CORNER ?= typ
 all: build
 
 include mk/sequencer.mk
+include mk/layout.mk
 
 # build what the benches load
 build: build/sequencer.vvp

@@ -1,0 +1,27 @@
+# HPF layout
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+PYTHON_EXE ?= python3
+
+.PHONY: gds drc layout_image
+
+# draw the HPF in Magic
+build/gds/hpf.gds: layout/hpf.tcl
+	@mkdir -p $(@D)
+	nice -n 19 magic -dnull -noconsole -rcfile $(MAGICRC) layout/hpf.tcl </dev/null
+
+gds: build/gds/hpf.gds
+
+# check the HPF with the kit's deck on one thread
+# Density is a whole-chip rule met after fill, so the block is checked without it.
+drc: build/gds/hpf.gds
+	rm -rf build/drc/hpf
+	nice -n 19 $(PYTHON_EXE) $(KIT_DRC) --path=$< --topcell=hpf --mp=1 --density_thr=1 --no_density \
+		--run_dir=build/drc/hpf
+
+# draw the HPF for the documents
+doc/hpf_layout.png: build/gds/hpf.gds scripts/plot_layout.py
+	nice -n 19 $(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+layout_image: doc/hpf_layout.png

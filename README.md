@@ -98,6 +98,9 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing it
 | `make test` | builds the sequencer for co-simulation and runs the tests, exactly as CI does |
 | `make sim BENCH=hpstep CORNER=fast_hot` | runs one bench at one corner |
 | `bash .ci/run` | installs what CI needs, runs the tests and `signoff run` on every configuration |
+| `make gds` | draws the HPF capacitor clusters with Magic (`layout/hpf.tcl`) into `build/gds/hpf.gds` |
+| `make drc` | checks `build/gds/hpf.gds` with the kit's KLayout deck on one thread, without density |
+| `make layout_image` | redraws `doc/hpf_layout.png` from `build/gds/hpf.gds` |
 
 Python packages (numpy, scipy, matplotlib, pytest) come from PyPI into `build/venv`, which `.ci/run` makes.
 
@@ -105,6 +108,28 @@ The chain and hpstep benches run through `scripts/transient_bench.py`, which com
 sign-off header and cells and runs ngspice. When ngspice stops with "Timestep too small" (the kit's PSP models
 do so at clock edges, at a point that moves with the step pattern), the runner tries again with another
 maximum time step, up to six attempts, and logs every attempt as `run.N.log` beside the figures.
+
+## Layout
+
+The HPF's capacitors are drawn by `layout/hpf.tcl` from the kit's `cap_cmim` generator, as two
+common-centroid clusters with a ring of dummy units tied to vssa. The CIN, C2 and CF cluster is on the
+left and the CG and C1 cluster on the right, and the space between them is kept for the switches and the OTA,
+which are not drawn yet. Every capacitor of more than one unit has its centroid on its cluster's centre, so
+it shares it with its twin on the other side. The single units (C2, C1 and CG's fast-mode unit) sit one
+pitch from the centre, mirrored. The script checks the unit counts and the centroids and stops on an error.
+
+| Cluster | Units (with ring) | Array (um) | Pitch (um) |
+|---|---|---|---|
+| CIN, C2, CF | 200 and 73 dummies, 13 x 21 | 358.4 x 293.6 | 17.1 x 23.1 |
+| CG, C1 | 102 and 51 dummies, 9 x 17 | 290.0 x 190.0 | 17.1 x 21.7 |
+
+Bottom plates are tapped down to Metal4 tracks under each row and top plates up to Metal5 tracks in the
+channel above it. Every net ends on a Metal3 bus at the cluster's inner edge, with its pin at the bus's
+lower end, named as in `cells/hpf.spice`. The summing nodes and vssa have a pin in each cluster, to be
+joined by the OTA's wiring. The kit's deck (main and extra rules) finds no error. Its global density rules,
+which a block cannot meet before chip fill, are not part of `make drc`.
+
+![HPF capacitor clusters](doc/hpf_layout.png)
 
 ## CPU time
 

@@ -9,6 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 all: build
 
 include mk/sequencer.mk
+include mk/layout.mk
 
 # build what the benches load
 build: build/sequencer.vvp $(VENV)/ready

@@ -130,6 +130,9 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing it
 | `make clocks` | writes the bench clocks, `benches/include/clocks.inc` and `clk.inc`, from `scripts/write_bench_clocks.py` |
 | `make c2check` | checks the noise script's transfers from C2 and from the HPF OTA's two noise instants against a seeded transient run at typ (about 25 minutes) and writes `runs/c2_noise_check.txt` |
 | `bash .ci/run` | installs what CI needs, runs the tests and `signoff run` on every configuration |
+| `make gds` | draws the HPF capacitor clusters with Magic (`layout/hpf.tcl`) into `build/gds/hpf.gds` |
+| `make drc` | checks `build/gds/hpf.gds` with the kit's KLayout deck on one thread, without density |
+| `make layout_image` | redraws `doc/hpf_layout.png` from `build/gds/hpf.gds` |
 
 Python packages (numpy, scipy, matplotlib, pytest) come from PyPI into `build/venv`, which `make` sets up.
 
@@ -146,6 +149,28 @@ independent samples and its flicker with the instants correlated. A chopped HPF 
 the devices inside its chopper to fclk/2 (printed as `hpf_flicker_at_half_clock_uvrms`, outside the total),
 adds the chopper's kT/C term from its input's gate-side capacitance, and lists the devices left unchopped.
 The figures are recorded in `runs/noise_estimate.txt`.
+
+## Layout
+
+The HPF's capacitors are drawn by `layout/hpf.tcl` from the kit's `cap_cmim` generator, as two
+common-centroid clusters with a ring of dummy units tied to vssa. The CIN, C2 and CF cluster is on the
+left and the CG and C1 cluster on the right, and the space between them is kept for the switches and the OTA,
+which are not drawn yet. Every capacitor of more than one unit has its centroid on its cluster's centre, so
+it shares it with its twin on the other side. The single units (C2, C1 and CG's fast-mode unit) sit one
+pitch from the centre, mirrored. The script checks the unit counts and the centroids and stops on an error.
+
+| Cluster | Units (with ring) | Array (um) | Pitch (um) |
+|---|---|---|---|
+| CIN, C2, CF | 200 and 73 dummies, 13 x 21 | 358.4 x 293.6 | 17.1 x 23.1 |
+| CG, C1 | 102 and 51 dummies, 9 x 17 | 290.0 x 190.0 | 17.1 x 21.7 |
+
+Bottom plates are tapped down to Metal4 tracks under each row and top plates up to Metal5 tracks in the
+channel above it. Every net ends on a Metal3 bus at the cluster's inner edge, with its pin at the bus's
+lower end, named as in `cells/hpf.spice`. The summing nodes and vssa have a pin in each cluster, to be
+joined by the OTA's wiring. The kit's deck (main and extra rules) finds no error. Its global density rules,
+which a block cannot meet before chip fill, are not part of `make drc`.
+
+![HPF capacitor clusters](doc/hpf_layout.png)
 
 ## CPU time
 

@@ -73,7 +73,7 @@ Cwire_in_n inn vssa 100f
 
 * the HPF stage with its bias and its real load, the LPF
 Xbias iref enable ib_sh ib_hpf ib_lpf vcm vdda vssa bias
-Xhpf inp inn high_p high_n ph1 ph2 ph1e ph2e vcm ib_hpf enable reset fast vdda vssa vddd vssd hpf
+Xhpf inp inn high_p high_n ph1 ph2 ph1e ph2e chop chop_bar vcm ib_hpf enable reset fast vdda vssa vddd vssd hpf
 Xlpf high_n high_p out_p out_n ph1 ph2 ph1e ph2e vcm ib_lpf enable vdda vssa lpf
 Cload_p out_p vssa 1p
 Cload_n out_n vssa 1p

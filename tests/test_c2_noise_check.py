@@ -17,7 +17,7 @@ def test_puts_one_source_in_series_with_each_c2():
     for side in ("p", "n"):
         assert f"XC2_{side} b2_{side} a2c_{side} cap_cmim w=15.22u l=15.22u" in text
         assert f"Vc2noise_{side} a2c_{side} a2_{side} dc 0 trrandom(2 200u 0.004 {{sigma}} 0)" in text
-    assert "Xota sum_n sum_shifted_p outp outn vcm ph1 ph2 ib en vdda vssa ota_hpf" in text
+    assert "Xota sum_n sum_shifted_p outp outn vcm ph1 ph2 chop chop_bar ib en vdda vssa ota_hpf" in text
     assert "Vota_noise sum_shifted_p sum_p dc 0 trrandom(2 200u 0.004 {ota_sigma} 0)" in text
     assert text.count("trrandom") == 3
 

@@ -19,7 +19,7 @@ def test_holds_a_chopper_in_state_a():
     """An OTA without chopper ports gets none; one with them gets chop high and chop_bar low."""
     assert noise_bench.chopper_ports(UNCHOPPED, "ota_hpf") == ""
     assert noise_bench.chopper_ports(CHOPPED, "ota_hpf") == "vdda 0 "
-    assert noise_bench.chopper_ports((ROOT / "cells" / "ota_hpf.spice").read_text(), "ota_hpf") == ""
+    assert noise_bench.chopper_ports((ROOT / "cells" / "ota_hpf.spice").read_text(), "ota_hpf") == "vdda 0 "
 
 
 def test_unknown_ports_or_missing_ota_fail():

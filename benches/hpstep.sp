@@ -27,8 +27,14 @@ Cwire_fast fast 0 20f
 Vcommon common 0 {vdd/2}
 Vstep_p source_p common pwl(0 0 {10*period+1u} 0 {10*period+1.01u} {step/2})
 Vstep_n source_n common pwl(0 0 {10*period+1u} 0 {10*period+1.01u} {-step/2})
-Rin_p source_p inp 10k
-Rin_n source_n inn 10k
+Rin_p source_p fed_p 10k
+Rin_n source_n fed_n 10k
+
+* feed CIN as the S/H does: through its kind of output switch, on in ph1, floating in ph2
+XSfeed_p fed_p ph1 inp vssa sg13_lv_nmos w=0.6u l=0.5u
+XSfeed_n fed_n ph1 inn vssa sg13_lv_nmos w=0.6u l=0.5u
+Cwire_in_p inp vssa 100f
+Cwire_in_n inn vssa 100f
 
 * the HPF stage with its bias and its real load, the LPF
 Xbias iref enable ib_sh ib_hpf ib_lpf vcm vdda vssa bias

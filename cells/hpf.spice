@@ -4,6 +4,11 @@
 * amplify, chopped at fclk/2
 Xota sum_n sum_p outp outn vcm ph1 ph2 chop chop_bar ib en vdda vssa ota_hpf
 
+* invert ph1 for the summing-node switches
+* hv devices: they switch twice a cycle, and hv off-leakage is near 0.3 pA/um.
+XMph1_bar_p ph1_bar ph1 vddd vddd sg13_hv_pmos w=0.3u l=0.4u $ minimum size
+XMph1_bar_n ph1_bar ph1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ minimum size
+
 * invert fast for the slow path
 XMslow_p slow fast vddd vddd sg13_lv_pmos w=0.3u l=0.13u $ logic only
 XMslow_n slow fast vssd vssd sg13_lv_nmos w=0.3u l=0.13u $ logic only
@@ -62,8 +67,11 @@ XSg49f g49_p fast g49_n vssa sg13_lv_nmos w=0.3u l=0.5u $ parked in fast mode
 XSc2a_p a2_p ph2 outn vssa sg13_lv_nmos w=0.15u l=0.3u $ on an output: least gate current that settles
 XSc2a_n a2_n ph2 outp vssa sg13_lv_nmos w=0.15u l=0.3u $ same
 XSc2ar a2_p ph1e a2_n vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first at the end of ph1
-XSc2b_p b2_p ph1 sum_p vssa sg13_lv_nmos w=0.3u l=0.5u $ on the summing node in ph1 only
-XSc2b_n b2_n ph1 sum_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
+* The switch onto the summing node is a minimum lv PMOS: its gate current reaches the loop's 57 GOhm,
+* and on at fast_hot it draws 0.65 pA with 0.03 pA sigma, against 19 pA with 1.5 pA sigma for an lv
+* NMOS of 0.3u x 0.5u (90 mV sigma at the output).
+XSc2b_p b2_p ph1_bar sum_p vdda sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area; 1 MOhm at slow_cold, 0.35 us with C2
+XSc2b_n b2_n ph1_bar sum_n vdda sg13_lv_pmos w=0.15u l=0.13u $ same
 XSc2br_p b2_p ph2e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first: sets the sample instant
 XSc2br_n b2_n ph2e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 
@@ -89,4 +97,5 @@ Cwire_float_p float_p vssa 5f
 Cwire_float_n float_n vssa 5f
 Cwire_mid_p mid_p vssa 5f
 Cwire_mid_n mid_n vssa 5f
+Cwire_ph1_bar ph1_bar vssd 5f
 .ends hpf

@@ -232,16 +232,19 @@ Xhpfopen ihpfp ihpfn ohpfp ohpfn vcm high 0 ib_hpfopen en vdda_hpf vssa hpf_open
 * load open hpf copies with their switches, one for each phase
 Vi_loaded1p iloaded1p vcm dc 0 ac 0.5
 Vi_loaded1n iloaded1n vcm dc 0 ac -0.5
-Xloaded1 iloaded1p iloaded1n oloaded1p oloaded1n vcm high 0 ib_loaded1 en vdda vssa hpf_open cl=2.65p
+Vdda_loaded1 vdda_loaded1 0 {vdd}
+Xloaded1 iloaded1p iloaded1n oloaded1p oloaded1n vcm high 0 ib_loaded1 en vdda_loaded1 vssa hpf_open cl=2.65p
 Ib_loaded1 ib_loaded1 0 5n
 Xload1p oloaded1p high 0 high vcm vssa output_load
 Xload1n oloaded1n high 0 high vcm vssa output_load
 Vi_loaded2p iloaded2p vcm dc 0 ac 0.5
 Vi_loaded2n iloaded2n vcm dc 0 ac -0.5
-Xloaded2 iloaded2p iloaded2n oloaded2p oloaded2n vcm 0 high ib_loaded2 en vdda vssa hpf_open cl=0.65p
+Vdda_loaded2 vdda_loaded2 0 {vdd}
+Xloaded2 iloaded2p iloaded2n oloaded2p oloaded2n vcm 0 high ib_loaded2 en vdda_loaded2 vssa hpf_open cl=0.65p
 Ib_loaded2 ib_loaded2 0 5n
 Xload2p oloaded2p 0 high high vcm vssa output_load
 Xload2n oloaded2n 0 high high vcm vssa output_load
+.nodeset v(oloaded1p)={vdd/2} v(oloaded1n)={vdd/2} v(oloaded2p)={vdd/2} v(oloaded2n)={vdd/2}
 Vdda_lpf vdda_lpf 0 {vdd}
 Ib_lpfopen ib_lpfopen 0 5n
 Vi_lpfp ilpfp vcm dc 0 ac 0.5

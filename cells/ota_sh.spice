@@ -12,8 +12,8 @@ XMnominal nominal nominal foot vssa sg13_lv_nmos w=0.15u l=20u $ one unit of the
 * A plain pair cannot work here: long lv NMOS thresholds near 0.1 V would leave it
 * 0.1 V of drain-source voltage with its output at its input level, hence the fold.
 XMtail tail cmfb foot vssa sg13_lv_nmos w=2.55u l=20u ng=17 $ 43 nA in 17 units at the nominal voltage
-XMinp fold_n inp tail vssa sg13_lv_nmos w=20u l=10u $ weak inversion for gm
-XMinn fold_p inn tail vssa sg13_lv_nmos w=20u l=10u $ weak inversion for gm
+XMinp fold_n inp tail vssa sg13_lv_nmos w=1u l=0.5u $ weak inversion at W/L 2; 0.5 um2 keeps the gate current on the hold node near 1 pA at fast_hot; offset is sampled away
+XMinn fold_p inn tail vssa sg13_lv_nmos w=1u l=0.5u $ same
 
 * fold into the output branches
 * The PMOS cascode gates sit on the ib diode: at 1/200 of the folding density the

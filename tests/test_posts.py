@@ -337,3 +337,14 @@ def test_post_fails_on_missing_file(tmp_path, script, case, missing):
     assert result.returncode != 0
     assert f"{missing}: file not found" in result.stderr
     assert figures == {}
+
+
+def test_operating_point_check_fails_on_a_transient_operating_point(tmp_path):
+    """The loops bench's post fails when ngspice fell back to a transient operating point."""
+    print("writing two run logs, one with ngspice's fallback")
+    operating_point_check = load_script("operating_point_check")
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert operating_point_check.main(["check", str(tmp_path)]) == 0
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    assert operating_point_check.main(["check", str(tmp_path)]) == 1
+    assert operating_point_check.main(["check", str(tmp_path / "missing")]) == 1

@@ -77,26 +77,6 @@ Ecmfb cmfb_level 0 vol='v(xota.nominal)+(v(outp)+v(outn))/2-v(vcm)'
 Lcmfb cmfb_level xota.cmfb 1e18
 .ends
 
-* load an hpf OTA output with the switches on it in the HPF stage and the LPF
-* At DC the gate current of each switch on an output is a conductance to its clock line. The far
-* plates reach vcm through 1e15 Ohm, 1 fS.
-.subckt output_load out first second slow vcm vssa
-XSf float first out vssa sg13_lv_nmos w=0.15u l=0.3u $ hpf XSf: CF in ph1
-XSc1o c1 first out vssa sg13_lv_nmos w=0.15u l=0.3u $ hpf XSc1o: C1 in ph1
-XSin plate_in first out vssa sg13_lv_nmos w=0.15u l=0.3u $ lpf XSin: CIN2 in ph1
-XSg1o g1 second out vssa sg13_lv_nmos w=0.15u l=0.3u $ hpf XSg1o: CG unit in ph2
-XSc2a a2 second out vssa sg13_lv_nmos w=0.15u l=0.3u $ hpf XSc2a: C2 in ph2
-XSg49s middle slow out vssa sg13_lv_nmos w=0.15u l=0.3u $ hpf XSg49s: on outside fast mode
-XSg49o g49 second middle vssa sg13_lv_nmos w=0.15u l=0.3u $ hpf XSg49o
-Rfloat float vcm 1e15
-Rc1 c1 vcm 1e15
-Rplate_in plate_in vcm 1e15
-Rg1 g1 vcm 1e15
-Ra2 a2 vcm 1e15
-Rmiddle middle vcm 1e15
-Rg49 g49 vcm 1e15
-.ends
-
 * place the lpf OTA in a capacitor network with its loop broken at the gates
 .subckt lpf_diff gp gn xp xn outp outn vcm ph1 ph2 ib en vdda vssa params: cf=1p cx=1p cl=1p
 Xota gp gn outp outn vcm ph1 ph2 ib en vdda vssa ota_lpf
@@ -229,22 +209,10 @@ Ib_hpfopen ib_hpfopen 0 5n
 Vi_hpfp ihpfp vcm dc 0 ac 0.5
 Vi_hpfn ihpfn vcm dc 0 ac -0.5
 Xhpfopen ihpfp ihpfn ohpfp ohpfn vcm high 0 ib_hpfopen en vdda_hpf vssa hpf_open cl=2.65p
-* load open hpf copies with their switches, one for each phase
-Vi_loaded1p iloaded1p vcm dc 0 ac 0.5
-Vi_loaded1n iloaded1n vcm dc 0 ac -0.5
-Vdda_loaded1 vdda_loaded1 0 {vdd}
-Xloaded1 iloaded1p iloaded1n oloaded1p oloaded1n vcm high 0 ib_loaded1 en vdda_loaded1 vssa hpf_open cl=2.65p
-Ib_loaded1 ib_loaded1 0 5n
-Xload1p oloaded1p high 0 high vcm vssa output_load
-Xload1n oloaded1n high 0 high vcm vssa output_load
-Vi_loaded2p iloaded2p vcm dc 0 ac 0.5
-Vi_loaded2n iloaded2n vcm dc 0 ac -0.5
-Vdda_loaded2 vdda_loaded2 0 {vdd}
-Xloaded2 iloaded2p iloaded2n oloaded2p oloaded2n vcm 0 high ib_loaded2 en vdda_loaded2 vssa hpf_open cl=0.65p
-Ib_loaded2 ib_loaded2 0 5n
-Xload2p oloaded2p 0 high high vcm vssa output_load
-Xload2n oloaded2n 0 high high vcm vssa output_load
-.nodeset v(oloaded1p)={vdd/2} v(oloaded1n)={vdd/2} v(oloaded2p)={vdd/2} v(oloaded2n)={vdd/2}
+* start the open copies' outputs at mid-supply
+* Their DC gain leaves the outputs nearly undetermined, and without a start the operating point falls
+* back to a transient one at slow_cold and fast_hot.
+.nodeset v(oshp)={vdd/2} v(oshn)={vdd/2} v(ohpfp)={vdd/2} v(ohpfn)={vdd/2}
 Vdda_lpf vdda_lpf 0 {vdd}
 Ib_lpfopen ib_lpfopen 0 5n
 Vi_lpfp ilpfp vcm dc 0 ac 0.5
@@ -298,10 +266,6 @@ let gain_hpf = db(v(ohpfp)-v(ohpfn))
 meas ac hpf_gain_found find gain_hpf at=10m
 let gain_lpf = db(v(olpfp)-v(olpfn))
 meas ac lpf_gain_found find gain_lpf at=10m
-let gain_loaded1 = db(v(oloaded1p)-v(oloaded1n))
-meas ac loaded1_gain_found find gain_loaded1 at=10m
-let gain_loaded2 = db(v(oloaded2p)-v(oloaded2n))
-meas ac loaded2_gain_found find gain_loaded2 at=10m
 set run1 = $curplot
 
 * inject test currents and drive the outputs
@@ -417,6 +381,19 @@ meas ac ugf_cmlpf2 when mag_cmlpf2=1 fall=1
 meas ac ph_cmlpf2 find phase_cmlpf2 at=ugf_cmlpf2
 let pm_cmlpf2 = 180+ph_cmlpf2
 
+* wrap each margin into -180 .. 180 degrees
+* cph unwraps from the lowest frequency, where a loop's phase may start a turn away.
+let pm_sh1 = pm_sh1-360*floor((pm_sh1+180)/360)
+let pm_sh2 = pm_sh2-360*floor((pm_sh2+180)/360)
+let pm_hpf1 = pm_hpf1-360*floor((pm_hpf1+180)/360)
+let pm_hpf2 = pm_hpf2-360*floor((pm_hpf2+180)/360)
+let pm_lpf1 = pm_lpf1-360*floor((pm_lpf1+180)/360)
+let pm_lpf2 = pm_lpf2-360*floor((pm_lpf2+180)/360)
+let pm_cmhpf1 = pm_cmhpf1-360*floor((pm_cmhpf1+180)/360)
+let pm_cmhpf2 = pm_cmhpf2-360*floor((pm_cmhpf2+180)/360)
+let pm_cmlpf1 = pm_cmlpf1-360*floor((pm_cmlpf1+180)/360)
+let pm_cmlpf2 = pm_cmlpf2-360*floor((pm_cmlpf2+180)/360)
+
 * report the worse phase of each loop
 if pm_sh1 < pm_sh2
   let sh_pm_deg = pm_sh1
@@ -468,12 +445,6 @@ setplot $run1
 echo "sh_gain_db = $&sh_gain_found"
 echo "hpf_gain_db = $&hpf_gain_found"
 echo "lpf_gain_db = $&lpf_gain_found"
-
-* report the hpf OTA's gain under its switch load, the lower phase
-let hpf_loaded_gain_db = min(loaded1_gain_found, loaded2_gain_found)
-echo "hpf_loaded_gain_ph1_db = $&loaded1_gain_found"
-echo "hpf_loaded_gain_ph2_db = $&loaded2_gain_found"
-echo "hpf_loaded_gain_db = $&hpf_loaded_gain_db"
 
 * write each differential loop's closed-loop gain for the noise bench
 * T/(1+T) carries the OTA's input noise to its summing node in that phase.

@@ -123,6 +123,7 @@ meas ac phase_ph2 find phase_second at=ugf_ph2_hz
 * report the worse phase
 let gain_db = min(gain_ph1_db, gain_ph2_db)
 echo "gain_db = $&gain_db"
+echo "hpf_loaded_gain_db = $&gain_db"
 echo "gain_ph1_db = $&gain_ph1_db"
 echo "gain_ph2_db = $&gain_ph2_db"
 echo "gain_bare_db = $&gain_bare_db"

@@ -5,9 +5,10 @@
 Xota sum_n sum_p outp outn vcm ph1 ph2 chop chop_bar ib en vdda vssa ota_hpf
 
 * invert ph1 for the summing-node switches
-* hv devices: they switch twice a cycle, and hv off-leakage is near 0.3 pA/um.
-XMph1_bar_p ph1_bar ph1 vddd vddd sg13_hv_pmos w=0.3u l=0.4u $ minimum size
-XMph1_bar_n ph1_bar ph1 vssd vssd sg13_hv_nmos w=0.3u l=0.45u $ minimum size
+* Long-channel, as in the clock generator: a fast minimum-size edge here stopped the step bench in
+* reset at typ (doc/failures.rst).
+XMph1_bar_p ph1_bar ph1 vddd vddd sg13_lv_pmos w=0.3u l=1u $ long: edge of a few ns into 5 fF
+XMph1_bar_n ph1_bar ph1 vssd vssd sg13_lv_nmos w=0.15u l=1u $ long: edge of a few ns into 5 fF
 
 * invert fast for the slow path
 XMslow_p slow fast vddd vddd sg13_lv_pmos w=0.3u l=0.13u $ logic only

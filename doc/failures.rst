@@ -95,3 +95,42 @@ The CI run of commit 597166e stopped the rows clock_nonoverlap and clock_early_l
 them: every corner sets vdd, and the clockgen bench never uses it, since the clock generator runs from
 vddd alone. Both rows now give that as their reason. The same error had failed the CI run of commit
 4d8541c.
+
+Gate current of the hold and summing nodes under mismatch
+---------------------------------------------------------
+The switch leakage bench first held every switch as an lv NMOS with its gate low and ran without
+mismatch, so it read zero difference by symmetry. Counting gate current, on and off, of every device on
+each high-impedance node, with each device kept as one instance through its clock and chopper states,
+gave at fast_hot under 8 mismatch samples (switchleak bench, schematic): 41 pA a summing node with the
+first cut's NMOS switch onto the summing node, and 278 pA on each S/H hold node from the S/H OTA's 200 um2
+input pair, whose side difference came to 2.3 pA at 3 sigma against 0.2 pA. C2's summing-node switch is
+now a minimum lv PMOS, the chopped input pair's 20 pA a side changes side each cycle and averages out
+(0.05 pA at 3 sigma), and the S/H input pair is 1u x 0.5u: its offset is sampled away in ph2, and the row
+reads 0.13 pA.
+
+Loops bench on a transient operating point
+------------------------------------------
+With the smaller S/H input pair the loops bench's operating point failed at slow_cold and fast_hot, and
+ngspice fell back to a transient one with every OTA still off (5 nA each), then gave phase margins from
+that state with no error. The deck now starts the open copies' outputs at mid-supply, the post script
+scripts/operating_point_check.py fails the bench whenever ngspice falls back, and each margin is wrapped
+into -180 to 180 degrees, since one start moved the LPF's unwrapped phase by a whole turn. The HPF OTA's
+loaded gain, first added to this deck, made its operating point fail at 70 C, so it has its own bench,
+benches/ota_hpf_gain.sp.
+
+Fast ph1_bar edge stopped the step bench
+----------------------------------------
+The first inverter for C2's PMOS summing-node switch, minimum hv devices, stopped the HPF step bench at
+typ in reset (0.42 ms, "Timestep too small"; hpstep, schematic). A 2 ms cut of that deck ran through with
+the old NMOS switch, with the feed switch replaced by a resistor, or with the inverter drawn long-channel
+like the clock generator's logic; the cell keeps the last.
+
+Clock generator CPU time
+------------------------
+The clock generator with the chopper's divide-by-two takes about 1.0 CPU s a cycle alone at typ
+(clockgen bench, schematic) against the plan's 0.15. A smaller divide-by-two (branch issue6-clock, commit
+493bc90, 65 devices in place of 84) brought it to 0.78 / 0.91 / 0.70 at typ / slow_cold / fast_hot with
+every clock row met, but not below: about 600 time points a cycle remain, 130 of them where a non-overlap
+ramp sets off eight gate stages in turn. Four variants with fewer stages or weak feedback on the ramps
+stopped at a ramp crossing after 20 to 47 cycles, when a 100 to 250 ns step landed on it. A stage in which
+nothing has to flip within one step is still to be found; the branch is not merged.

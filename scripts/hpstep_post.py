@@ -59,11 +59,6 @@ def main(argv):
         say(f"fitting ln|d| over cycles {FIRST_CYCLE} .. {stop - 1}")
         decay, sample_error = decay_fit(difference, NEAR_ZERO_FRACTION, FIRST_CYCLE)
         fc = corner_hz(decay, CLOCK_HZ)
-
-        # project the zero-step run to its final value with the same decay
-        say(f"projecting run B over cycles {FIRST_CYCLE} .. {stop - 1} with that decay")
-        offset, ripple, offset_error = approach_final(outputs[1], decay)
-        ripple *= (-1) ** FIRST_CYCLE   # sign it for even cycles, where chop is high
     except (WaveError, CpuFileError) as error:
         say(f"error: {error}")
         return 1
@@ -74,10 +69,21 @@ def main(argv):
     print(f"fc_hz = {fc:.6g}")
     print(f"decay_per_cycle = {decay:.9f}")
     print(f"sample_error_uv = {sample_error * 1e6:.4g}")
+    print(f"cpu_s_per_cycle = {seconds / simulated_cycles:.4g}")
+
+    # project the zero-step run to its final value with the same decay
+    # A growing response (decay per cycle above 1, a negative fc) has no final value, so the offset
+    # figures stay unprinted and their row reports them missing.
+    say(f"projecting run B over cycles {FIRST_CYCLE} .. {stop - 1} with that decay")
+    try:
+        offset, ripple, offset_error = approach_final(outputs[1], decay)
+    except MeasureError as error:
+        say(f"no offset: {error}")
+        return 0
+    ripple *= (-1) ** FIRST_CYCLE   # sign it for even cycles, where chop is high
     print(f"offset_mv = {offset * 1e3:.4g}")
     print(f"ripple_mv = {ripple * 1e3:.4g}")
     print(f"offset_error_uv = {offset_error * 1e6:.4g}")
-    print(f"cpu_s_per_cycle = {seconds / simulated_cycles:.4g}")
     return 0
 
 

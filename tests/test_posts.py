@@ -348,3 +348,14 @@ def test_operating_point_check_fails_on_a_transient_operating_point(tmp_path):
     (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
     assert operating_point_check.main(["check", str(tmp_path)]) == 1
     assert operating_point_check.main(["check", str(tmp_path / "missing")]) == 1
+
+
+def test_hpstep_growing_response_gives_a_negative_corner_and_no_offset(tmp_path):
+    """A response that grows by 0.04% a cycle reads a negative fc, and the offset figures stay out."""
+    print("fitting a growing step response")
+    hpstep_case(tmp_path, corner_hz=-0.16)
+    result, figures = run_post("hpstep_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["fc_hz"] == pytest.approx(-0.16, rel=5e-3)
+    assert "offset_mv" not in figures
+    assert "no offset" in result.stderr

@@ -63,32 +63,45 @@ the HPF is drawn, since layout capacitance across CF lowers the 20 Hz gain while
 
 ## Results
 
-Figures from the CI run of commit 6d2a10f (`.ci/run` in a fresh clone with an empty HOME, `signoff run
-signoff/tacvel.toml`, spec/values.csv; verdict SIGNOFF OPEN), all on the schematic. Rows not met, and parts
-not built, are listed in `signoff/pending`.
+Two sets of figures, all on the schematic. The chain rows come from the CI run of commit 6d2a10f (`.ci/run`
+in a fresh clone with an empty HOME, verdict SIGNOFF OPEN), before the HPF OTA was chopped; the CI run of the
+commit that lands this table repeats them with the chopper. Every other row comes from `signoff sim` of its
+bench on the cells of commit f7af346, with the chopper running. Rows not met, and parts not built, are
+listed in `signoff/pending`.
 
 | Row | Figure | typ | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| main_typ, main | chain.gain_50hz_db (dB) | 19.68 | 19.69 | 19.58 | 19 to 21 |
-| gain_20hz | chain.gain_20hz_db (dB) | 19.89 | 19.90 | 19.79 | 19.5 to 20.5 |
-| lp_200hz | chain.droop_200hz_db (dB) | -2.844 | -2.844 | -2.836 | -4 to -2 |
-| thd | chain.thd_dbc (dBc) | -75.5 | -75.9 | -74.5 | at most -40 |
-| settle | chain.settle_cycles | 0 | 0 | 0 | at most 250 |
-| supply_current | chain.idd_na (nA) | 280.8 | (273.5) | (362.4) | at most 400 at typ |
-| powerdown_current (stretch) | chain.ipd_na (nA) | 0.13 | 0.02 | 3.98 | at most 20 |
-| hp_corner | hpstep.fc_hz (Hz) | 0.1663 | 0.1631 | 0.1902 (missed) | 0.135 to 0.183 |
-| hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.1652 to 0.1675 | | | 0.135 to 0.183 |
-| noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | 204 and 221 (missed) | | | at most 150 |
-| sh_stability | loops.sh_pm_deg | 85.1 | 85.0 | 85.4 | at least 60 |
-| hpf_stability | loops.hpf_pm_deg | 89.5 | 89.5 | 89.5 | at least 60 |
-| hpf_cm_stability | loops.hpf_cm_pm_deg | 89.0 | 88.7 | 89.8 | at least 45 |
+| main_typ, main | chain.gain_50hz_db (dB), before the chopper | 19.68 | 19.69 | 19.58 | 19 to 21 |
+| gain_20hz | chain.gain_20hz_db (dB), before the chopper | 19.89 | 19.90 | 19.79 | 19.5 to 20.5 |
+| lp_200hz | chain.droop_200hz_db (dB), before the chopper | -2.844 | -2.844 | -2.836 | -4 to -2 |
+| thd | chain.thd_dbc (dBc), before the chopper | -75.5 | -75.9 | -74.5 | at most -40 |
+| settle | chain.settle_cycles, before the chopper | 0 | 0 | 0 | at most 250 |
+| supply_current | chain.idd_na (nA), before the chopper | 280.8 | (273.5) | (362.4) | at most 400 at typ |
+| powerdown_current (stretch) | chain.ipd_na (nA), before the chopper | 0.13 | 0.02 | 3.98 | at most 20 |
+| hp_corner | hpstep.fc_hz (Hz) | 0.1627 | 0.1607 | 0.1693 | 0.135 to 0.183 |
+| hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.1626 to 0.1629 in six; two stopped (missed) | | | 0.135 to 0.183 |
+| hpf_offset | hpstep.offset_mv, 3 sigma of 8 seeds (mV) | -3.2 to +1.8 in the seeds that ran; two stopped (missed) | | not read | at most 20 |
+| noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | 140.1 and 149.3 | | | at most 150 |
+| sh_stability | loops.sh_pm_deg | 87.0 | 86.8 | 87.4 | at least 60 |
+| hpf_stability | loops.hpf_pm_deg | 83.3 | 84.2 | 82.2 | at least 60 |
+| hpf_cm_stability | loops.hpf_cm_pm_deg | 89.9 | 89.5 | 92.0 | at least 45 |
 | lpf_stability | loops.lpf_pm_deg | 86.8 | 86.8 | 87.0 | at least 60 |
 | lpf_cm_stability | loops.lpf_cm_pm_deg | 86.2 | 86.1 | 84.9 | at least 45 |
-| startup | startup.cm_settle_cycles | 5 | 4 | 5 | at most 10 |
+| hpf_loaded_gain | hpfgain.hpf_loaded_gain_db (dB) | 86.7 | 90.6 | 73.1 | at least 68 |
+| startup | startup.cm_settle_cycles | 4 | 4 | 6 | at most 10 |
 | switch_off_conductance | switchleak.goff_ps (pS) | | | 0.0011 | at most 0.15 |
-| switch_leak_difference | switchleak.leak_difference_pa (pA) | | | 0.00012 | at most 0.2 |
-| clock_nonoverlap | clockgen.nonoverlap_us (us) | 0.81 | 1.08 | 0.67 | at least 0.5 |
-| clock_early_lead | clockgen.early_lead_us (us) | 0.47 | 0.63 | 0.38 | at least 0.3 |
+| switch_leak_difference | switchleak.leak_difference_pa, 3 sigma of 8 seeds (pA) | | | 0.130 | at most 0.2 |
+| clock_nonoverlap | clockgen.nonoverlap_us (us) | 0.81 | | | at least 0.5 |
+| clock_early_lead | clockgen.early_lead_us (us) | 0.47 | | | at least 0.3 |
+| chop_gap, chop_after_ph2, chop_before_ph1e | clockgen (us) | 0.029, 0.030, 0.739 | | | at least 0.01, 0.01, 0.2 |
+
+The switch leakage bench counts the DC current, gate current included, into each HPF summing node, CF's
+floating plate and the S/H hold and output nodes, with each device one instance stepped through the clock and
+chopper states in which its node is not driven; the row is the largest side difference, averaged over those
+states. The chopped input pair's 20 pA a side at fast_hot changes side each cycle and averages out.
+
+The planted fault tests/faults/c2_straight.patch wires C2 to its own side's output. Its step response grows
+(fc -0.158 Hz at typ in a `signoff sim` run of the patched copy), and hp_corner fails.
 
 ![Differential output of the chain bench at typ](doc/chain_typ.png)
 
@@ -181,8 +194,10 @@ beside them on the 8 cores):
 |---|---|---|---|---|---|
 | chain, run A (700 cycles) | 4.47 | 4.65 | 4.25 | 1.2 a copy | CI run of commit 6d2a10f |
 | chain, run B (320 cycles) | 4.33 | 4.49 | 4.14 | 1.2 a copy | CI run of commit 6d2a10f |
-| hpstep (HPF and LPF stages, bias) | 0.51 | 0.49 | 0.52 | 0.4 | CI run of commit 6d2a10f |
-| clock generator alone | 0.54 | 0.57 | 0.51 | part of 1.2 | CI run of commit 6d2a10f |
+| hpstep (HPF and LPF stages, bias) before the chopper | 0.51 | 0.49 | 0.52 | 0.4 | CI run of commit 6d2a10f |
+| hpstep with the chopper running | 0.70 | | 0.84 | 0.4 | `signoff sim` of hpstep on commit f7af346 |
+| clock generator alone before the chopper | 0.54 | 0.57 | 0.51 | 0.15 | CI run of commit 6d2a10f |
+| clock generator alone with its divide-by-two | 1.00 | | | 0.15 | `signoff sim` of clockgen on commit d32e90c |
 | startup (bias and the three stages, two 25-cycle runs) | 0.72 | | | none set | `make sim BENCH=startup` at typ on the commit that added this row, schematic |
 
 The chain, hpstep and clock generator figures are over budget (cpu_budget in `signoff/pending`). The chain

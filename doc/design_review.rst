@@ -107,22 +107,27 @@ means that the fix is planned but not built, and the row that covers it stays in
    * - 11
      - The HPF OTA's offset, times CG/C1 and the LPF's 10, fills the output swing under mismatch.
      - serious
-     - Open: chopper-stabilised HPF OTA.
-     - hpf_offset row, with the chopper
+     - HPF OTA chopped at fclk/2 (cells/ota_hpf.spice), the state from the clock generator's
+       divide-by-two. Open: two of eight mismatch seeds at typ stop in reset, so the row has no 3 sigma
+       figure; the six that run read -3.2 to +1.8 mV (signoff sim on commit f7af346, schematic).
+     - hpf_offset row (hpstep offset_mv, typ and fast_hot, 8 seeds)
    * - 12
      - The noise estimate multiplied the flicker term twice and missed the ph1 white sample, the S/H
        OTA's second hold and the LPF OTA.
      - serious
      - Each term through its own two-instant transfer (tacvel/noise.py): the HPF OTA's samples at the end
        of ph1 and of ph2, the S/H's u1 - u2, the LPF OTA at the end of ph2 and of the next ph1, each loop
-       from the loops bench at the same temperature. Chopper part open until the chopped OTA lands.
+       from the loops bench at the same temperature; the chopped flicker moves to fclk/2. Noise 140.1 and
+       149.3 uVrms at 27 and 70 C (signoff sim on commit f7af346, schematic).
      - noise row; tests/test_noise.py, each term against a hand-derived answer
    * - 13
      - Gate tunnelling current of lv devices on the summing nodes and outputs moves the corner at
        fast_hot (0.166 Hz typ, 0.190 Hz fast_hot).
      - serious
-     - Open: least thin-oxide gate area on those nodes; loaded gain row.
-     - hp_corner at fast_hot; switchleak with gate current
+     - C2's summing-node switch a minimum lv PMOS, chopper input switches minimum lv PMOS, output
+       switches 0.15u x 0.3u lv NMOS: fc 0.1627 / 0.1607 / 0.1693 Hz, loaded gain 73.1 dB at fast_hot
+       (signoff sim on commit f7af346, schematic).
+     - hp_corner at every corner; hpf_loaded_gain (benches/ota_hpf_gain.sp); switchleak with gate current
    * - 14
      - The corner depends on ph1 settling (+9.3% at 0.7 times the HPF bias).
      - serious
@@ -131,8 +136,8 @@ means that the fix is planned but not built, and the row that covers it stays in
    * - 15
      - The step bench drives CIN's lower plate in ph2, the product does not.
      - minor
-     - Open for hpstep: feed CIN through the S/H's kind of output switch. The loops bench's HPF ph2
-       network now floats CIN and CF behind their plates' wiring.
+     - hpstep feeds CIN through the S/H's kind of output switch on ph1. The loops bench's HPF ph2
+       network floats CIN and CF behind their plates' wiring.
      - hpstep; loops
    * - 16
      - Figures without a record; a fast-settle window shorter than one fast time constant; the CM loop
@@ -144,18 +149,20 @@ means that the fix is planned but not built, and the row that covers it stays in
    * - 17
      - A chopper at the gates and folding nodes only leaves the sinks and folding sources unchopped.
      - serious
-     - Open: chop every device whose mismatch or flicker reaches the output.
+     - Swaps at the gates, between folding nodes and PMOS cascodes, between sinks and NMOS cascodes; the
+       offset budget by named device in cells/ota_hpf.spice.
      - hpf_offset; noise
    * - 18
      - Gate current of the chopper's input switches sets the offset.
      - serious
-     - Open: choose the summing-node devices by their gate-current difference under mismatch.
-     - switchleak under mismatch; hpf_offset
+     - Minimum lv PMOS on the summing nodes; the S/H input pair cut to 0.5 um2. switch_leak_difference
+       0.130 pA at 3 sigma of 8 seeds at fast_hot (signoff sim on commit f7af346, schematic).
+     - switchleak under 8 mismatch samples at fast_hot; hpf_offset
    * - 19
      - The chopper adds a kT/C term from the input's gate-side capacitance.
      - serious
-     - Open: hold that capacitance to 50 to 100 fF. The noise bench reads Cgg from the chopped OTA's
-       input and prints the term chopper_ktc.
+     - 16 um2 input pair, about 50 fF gate side; the noise bench reads Cgg from the chopped OTA's input
+       and prints the term chopper_ktc, 44 uVrms at 70 C.
      - noise; tests/test_noise.py (chopper term against kT (CG/C1)/CF Cgg/C2)
    * - 20
      - Powering run B down saves no CPU, since both copies step together.

@@ -80,7 +80,7 @@ listed in `signoff/pending`.
 | powerdown_current (stretch) | chain.ipd_na (nA), before the chopper | 0.13 | 0.02 | 3.98 | at most 20 |
 | hp_corner | hpstep.fc_hz (Hz) | 0.1627 | 0.1607 | 0.1693 | 0.135 to 0.183 |
 | hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.1626 to 0.1629 in six; two stopped (missed) | | | 0.135 to 0.183 |
-| hpf_offset | hpstep.offset_mv, 3 sigma of 8 seeds (mV) | -3.3 to +1.8 in six seeds; two stopped (missed) | | -13.4 to +3.5 in the first five seeds | at most 20 |
+| hpf_offset | hpstep.offset_mv, 3 sigma of 8 seeds (mV) | -3.3 to +1.8 in six seeds; two stopped (missed) | | about 29 at 3 sigma (-19.3 to +3.5, missed) | at most 20 |
 | noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | 140.1 and 149.3 | | | at most 150 |
 | sh_stability | loops.sh_pm_deg | 87.0 | 86.8 | 87.4 | at least 60 |
 | hpf_stability | loops.hpf_pm_deg | 83.3 | 84.2 | 82.2 | at least 60 |
@@ -96,7 +96,7 @@ listed in `signoff/pending`.
 | chop_gap, chop_after_ph2, chop_before_ph1e | clockgen (us) | 0.029, 0.030, 0.739 | | | at least 0.01, 0.01, 0.2 |
 
 The hp_corner_mismatch and hpf_offset figures come from the CI run of commit 694384f (same cells), read from
-its run folders before that run had ended: the fast_hot seeds 6 to 8 were still running.
+its run folders before that run had ended.
 
 The switch leakage bench counts the DC current, gate current included, into each HPF summing node, CF's
 floating plate and the S/H hold and output nodes, with each device one instance stepped through the clock and

@@ -123,7 +123,10 @@ Fast ph1_bar edge stopped the step bench
 The first inverter for C2's PMOS summing-node switch, minimum hv devices, stopped the HPF step bench at
 typ in reset (0.42 ms, "Timestep too small"; hpstep, schematic). A 2 ms cut of that deck ran through with
 the old NMOS switch, with the feed switch replaced by a resistor, or with the inverter drawn long-channel
-like the clock generator's logic; the cell keeps the last.
+like the clock generator's logic; the cell keeps the last. With it the startup bench at typ stops at
+1.72 ms, also at node ph1 (CI run of commit 694384f), where it had settled in 4 cycles with the first
+inverter: each change of this inverter moves the stop from one bench to another, so the cause is still to
+be found by cutting the startup deck down.
 
 Clock generator CPU time
 ------------------------

@@ -88,7 +88,7 @@ listed in `signoff/pending`.
 | lpf_stability | loops.lpf_pm_deg | 86.8 | 86.8 | 87.0 | at least 60 |
 | lpf_cm_stability | loops.lpf_cm_pm_deg | 86.2 | 86.1 | 84.9 | at least 45 |
 | hpf_loaded_gain | hpfgain.hpf_loaded_gain_db (dB) | 86.7 | 90.6 | 73.1 | at least 68 |
-| startup | startup.cm_settle_cycles | 4 | 4 | 6 | at most 10 |
+| startup | startup.cm_settle_cycles | stops at 1.72 ms (CI run of commit 694384f, missed) | 4 | 6 | at most 10 |
 | switch_off_conductance | switchleak.goff_ps (pS) | | | 0.0011 | at most 0.15 |
 | switch_leak_difference | switchleak.leak_difference_pa, 3 sigma of 8 seeds (pA) | | | 0.130 | at most 0.2 |
 | clock_nonoverlap | clockgen.nonoverlap_us (us) | 0.81 | | | at least 0.5 |

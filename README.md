@@ -197,6 +197,7 @@ beside them on the 8 cores):
 |---|---|---|---|---|---|
 | chain, run A (700 cycles) | 4.47 | 4.65 | 4.25 | 1.2 a copy | CI run of commit 6d2a10f |
 | chain, run B (320 cycles) | 4.33 | 4.49 | 4.14 | 1.2 a copy | CI run of commit 6d2a10f |
+| chain with the chopper, run A / run B | B 7.1 (A timed out) | B 7.4 (A timed out) | 6.4 / 6.7 | 1.2 a copy | CI run of commit 694384f, schematic |
 | hpstep (HPF and LPF stages, bias) before the chopper | 0.51 | 0.49 | 0.52 | 0.4 | CI run of commit 6d2a10f |
 | hpstep with the chopper running | 0.70 | | 0.84 | 0.4 | `signoff sim` of hpstep on commit f7af346 |
 | clock generator alone before the chopper | 0.54 | 0.57 | 0.51 | 0.15 | CI run of commit 6d2a10f |

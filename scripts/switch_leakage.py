@@ -133,7 +133,7 @@ def network_lines(name, network, cards, vdd, node_v):
     for cell, instance in network["devices"]:
         card = card_of(cards, cell, instance)
         nets = []
-        for role, net in zip("dgsb", card[1:5]):
+        for net in card[1:5]:
             if (cell, net) in sides:
                 nets.append(f"sense_{name}_{sides[(cell, net)]}")
             elif (cell, net) in network["internal"]:

@@ -5,7 +5,7 @@ CORNER ?= typ
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build test chain sim clocks c2check signoff clean
+.PHONY: all build test chain sim clocks c2check crossings signoff clean
 all: build
 
 include mk/sequencer.mk
@@ -43,6 +43,17 @@ c2check: build
 	$(SIGNOFF) sim checks/c2noise.toml c2noise --corner typ
 	{ echo "# C2 noise check at typ, schematic; written by make c2check from $(C2CHECK_LOG)"; \
 	  cat $(C2CHECK_LOG); } > runs/c2_noise_check.txt
+
+# run the shortest bench of each block once at the crossing corners, and record the figures
+# The configuration sits outside signoff/ so that CI does not run it. The record is written even when a
+# run stops, and the target then fails with signoff's status.
+CROSSINGS_RUN := OMP_NUM_THREADS=1 nice -n 10 $(SIGNOFF) run crossings/crossings.toml -j 2
+crossings: build
+	commit=$$(git describe --always --dirty --abbrev=7); \
+	$(CROSSINGS_RUN); status=$$?; \
+	python3 scripts/write_crossings.py crossings/crossings.toml build/signoff/crossings runs/crossings.md \
+	  --command "$(CROSSINGS_RUN)" --commit "$$commit" || exit 1; \
+	exit $$status
 
 # sign off every configuration
 signoff: build

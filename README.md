@@ -145,6 +145,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing it
 | `make sim BENCH=hpstep CORNER=fast_hot` | runs one bench at one corner |
 | `make clocks` | writes the bench clocks, `benches/include/clocks.inc` and `clk.inc`, from `scripts/write_bench_clocks.py` |
 | `make c2check` | checks the noise script's transfers from C2 and from the HPF OTA's two noise instants against a seeded transient run at typ (about 25 minutes) and writes `runs/c2_noise_check.txt` |
+| `make crossings` | runs the shortest bench of each block once at four crossing corners (`crossings/crossings.toml`, outside CI, about 5 minutes on 2 cores) and writes `runs/crossings.md` |
 | `bash .ci/run` | installs what CI needs, runs the tests and `signoff run` on every configuration |
 | `make gds` | draws the HPF capacitor clusters with Magic (`layout/hpf.tcl`) into `build/gds/hpf.gds` |
 | `make drc` | checks `build/gds/hpf.gds` with the kit's KLayout deck on one thread, without density |

@@ -125,8 +125,27 @@ typ in reset (0.42 ms, "Timestep too small"; hpstep, schematic). A 2 ms cut of t
 the old NMOS switch, with the feed switch replaced by a resistor, or with the inverter drawn long-channel
 like the clock generator's logic; the cell keeps the last. With it the startup bench at typ stops at
 1.72 ms, also at node ph1 (CI run of commit 694384f), where it had settled in 4 cycles with the first
-inverter: each change of this inverter moves the stop from one bench to another, so the cause is still to
-be found by cutting the startup deck down.
+inverter: each change of this inverter moves the stop from one bench to another. The next entry gives the
+cause.
+
+Branch nodes on junctions alone as an OTA wakes
+-----------------------------------------------
+The startup stop at typ, the two hpstep mismatch samples at typ that stopped in reset (seeds 4 and 6), and
+every hpstep or chain run with a maximum step above the bench's own all stop within a few cycles of an OTA's
+enable, while its bias node slews and its branches leave a collapsed state. The same wrapper around the
+PSP model, reporting each device whose residual turned non-finite and the terminal voltages of every
+device that saw more than 3 V, showed the first divergent Newton iterate of hpstep's seed 4 (scratch copy
+of the mismatch deck at typ): the HPF OTA's sink_a and lower_p nodes at 56 V, its outputs at 7.6 V, and the
+LPF OTA's sinks at 77 V, one iterate before the model returned NaN. Those nodes sit between a current
+source and a cascode or swap switch, with 0.1 fF of junction on them: when the cascode cuts off, nothing
+but the off devices holds them, so one linear solve can throw them anywhere. Each OTA's tail, folding,
+cascode-source and sink nodes now carry a 5 fF wiring estimate, as the switched plates do. With it the
+startup bench at typ settles in 4 cycles (`signoff sim` of startup at typ) and seeds 4 and 6 run through;
+seeds 5 and 8 now stop instead, at 0.81 ms and 0.42 ms (`signoff sim` of hpstep at typ with 8 samples),
+and a 5 us or 20 us maximum step in hpstep, or 2 us in the chain, still stops at an OTA's wake (scratch
+copies at typ; the chain at cycle 30, when en_hpf rises). The extracted layout will give these nodes their
+real capacitance, but the fault is the models' lack of Newton limiting: a design that keeps every node
+defined through the wake, or a gentler enable, is still to be found.
 
 Clock generator CPU time
 ------------------------

@@ -232,26 +232,419 @@ proc draw_cluster {name map legend buses x0 y0 side} {
         }
     }
 
-    # draw the buses and label their pins at the bottom edge
+    # draw the buses down to the bottom edge
+    # The buses end below the array, where the fans of the middle section pick them up.
     foreach net $buses {
         set bx [dict get $bus_x $net]
         box_um $bx [expr {$y0 - 6.0}] [expr {$bx + $bus_width}] [dict get $bus_top $net]
         paint m3
-        box_um $bx [expr {$y0 - 6.0}] [expr {$bx + $bus_width}] [expr {$y0 - 4.0}]
-        label $net s m3
-        select area label
-        port make
     }
-    select clear
-
     set width [expr {$array_width + ([llength $buses] + 1) * $bus_pitch}]
     puts [format "%s: %d x %d units at %.1f x %.1f um pitch, array %.1f x %.1f um, %.1f um wide with buses" \
         $name $rows $columns $pitch_x $pitch_y $array_width $array_height $width]
-    return [list $array_width $array_height $width]
+    return [list $array_width $array_height $width $bus_x]
+}
+
+# set the middle section's rules (um)
+# Every device terminal rises on Metal2 to a Metal3 track in the channel above its row; nets that
+# leave a channel run on Metal4 spines beside the rows, and Metal5 fans below the arrays join the
+# spines to the capacitor buses.
+set track_pitch 0.8
+set track_width 0.4
+set spine_pitch 1.2
+set spine_width 0.6
+set fan_pitch 1.2
+set fan_width 0.6
+set via_size 0.2
+set device_gap 2.1
+set device_lift 1.3
+set channel_gap 1.5
+set row_width 200.0
+set mag_folder build/layout/cells
+set file_unit 0.005
+
+# list the rows from the bottom
+# A row is its well, its bulk net and its devices. A transistor is: name, model, finger width, length,
+# fingers, drain, gate, source. A capacitor is: name, cap, top plate, bottom plate.
+# Devices split into several instances keep one name; pairs alternate or mirror about the row's centre.
+set rows {
+    {n vssa
+        {Sc2br_p sg13_lv_nmos 0.3 0.5 1 b2_p ph2e vcm}
+        {Sc2a_p sg13_lv_nmos 0.15 0.3 1 a2_p ph2 outn}
+        {Sc2ar sg13_lv_nmos 0.3 0.5 1 a2_p ph1e a2_n}
+        {Sc2a_n sg13_lv_nmos 0.15 0.3 1 a2_n ph2 outp}
+        {Sc2br_n sg13_lv_nmos 0.3 0.5 1 b2_n ph2e vcm}
+        {Srst_p sg13_lv_nmos 0.3 0.5 1 float_p rst sum_p}
+        {Sf_p sg13_lv_nmos 0.15 0.3 1 float_p ph1 outp}
+        {Sf_n sg13_lv_nmos 0.15 0.3 1 float_n ph1 outn}
+        {Srst_n sg13_lv_nmos 0.3 0.5 1 float_n rst sum_n}
+        {Sc1o_p sg13_lv_nmos 0.15 0.3 1 c1_p ph1 outp}
+        {Sc1r sg13_lv_nmos 0.3 0.5 1 c1_p ph2 c1_n}
+        {Sc1o_n sg13_lv_nmos 0.15 0.3 1 c1_n ph1 outn}
+        {Sg1o_p sg13_lv_nmos 0.15 0.3 1 g1_p ph2 outp}
+        {Sg1r sg13_lv_nmos 0.3 0.5 1 g1_p ph1 g1_n}
+        {Sg1o_n sg13_lv_nmos 0.15 0.3 1 g1_n ph2 outn}
+        {Sg49o_p sg13_lv_nmos 0.15 0.3 1 g49_p ph2 mid_p}
+        {Sg49s_p sg13_lv_nmos 0.15 0.3 1 mid_p slow outp}
+        {Sg49r sg13_lv_nmos 0.3 0.5 1 g49_p ph1 g49_n}
+        {Sg49f sg13_lv_nmos 0.3 0.5 1 g49_p fast g49_n}
+        {Sg49s_n sg13_lv_nmos 0.15 0.3 1 mid_n slow outn}
+        {Sg49o_n sg13_lv_nmos 0.15 0.3 1 g49_n ph2 mid_n}
+        {Mph1_bar_n sg13_lv_nmos 0.15 1 1 ph1_bar ph1 vssd}
+        {Mslow_n sg13_lv_nmos 0.3 0.13 1 slow fast vssd}
+    }
+    {p vdda
+        {Sc2b_p sg13_lv_pmos 0.15 0.13 1 b2_p ph1_bar sum_p}
+        {Sc2b_n sg13_lv_pmos 0.15 0.13 1 b2_n ph1_bar sum_n}
+        {Sinput_a_p sg13_lv_pmos 0.15 0.13 1 gate_a chop_inverted inp}
+        {Sinput_b_p sg13_lv_pmos 0.15 0.13 1 gate_b chop_bar_inverted inp}
+        {Sinput_a_n sg13_lv_pmos 0.15 0.13 1 gate_a chop_bar_inverted inn}
+        {Sinput_b_n sg13_lv_pmos 0.15 0.13 1 gate_b chop_inverted inn}
+        {Sfold_a_p sg13_lv_pmos 0.15 0.13 1 fold_a chop upper_p}
+        {Sfold_b_p sg13_lv_pmos 0.15 0.13 1 fold_b chop_bar upper_p}
+        {Sfold_a_n sg13_lv_pmos 0.15 0.13 1 fold_a chop_bar upper_n}
+        {Sfold_b_n sg13_lv_pmos 0.15 0.13 1 fold_b chop upper_n}
+        {Sshare_top_p sg13_lv_pmos 0.15 0.13 1 refresh_top_p ph1 outp}
+        {Sshare_top_n sg13_lv_pmos 0.15 0.13 1 refresh_top_n ph1 outn}
+        {Mpark_p sg13_lv_pmos 0.3 0.13 1 outp en vcm}
+        {Mpark_n sg13_lv_pmos 0.3 0.13 1 outn en vcm}
+        {Minvert_chop_p sg13_hv_pmos 0.3 0.4 1 chop_inverted chop vdda}
+        {Minvert_chop_bar_p sg13_hv_pmos 0.3 0.4 1 chop_bar_inverted chop_bar vdda}
+        {Mpark_reference sg13_hv_pmos 0.3 0.45 1 ib en vdda}
+    }
+    {p vddd
+        {Mph1_bar_p sg13_lv_pmos 0.3 1 1 ph1_bar ph1 vddd}
+        {Mslow_p sg13_lv_pmos 0.3 0.13 1 slow fast vddd}
+    }
+    {n vssa
+        {Ssink_a_p sg13_lv_nmos 0.15 0.13 1 sink_a chop_bar_inverted lower_p}
+        {Ssink_b_p sg13_lv_nmos 0.15 0.13 1 sink_b chop_inverted lower_p}
+        {Ssink_a_n sg13_lv_nmos 0.15 0.13 1 sink_a chop_inverted lower_n}
+        {Ssink_b_n sg13_lv_nmos 0.15 0.13 1 sink_b chop_bar_inverted lower_n}
+        {Ssample_top_p sg13_lv_nmos 0.3 0.5 1 refresh_top_p ph1 vcm}
+        {Ssample_top_n sg13_lv_nmos 0.3 0.5 1 refresh_top_n ph1 vcm}
+        {Ssample_bottom sg13_lv_nmos 0.15 0.13 1 refresh_bottom ph1 nominal}
+        {Sshare_bottom sg13_lv_nmos 0.15 0.13 1 refresh_bottom ph2 cmfb}
+        {Minvert_chop_n sg13_hv_nmos 0.3 0.45 1 chop_inverted chop vssa}
+        {Minvert_chop_bar_n sg13_hv_nmos 0.3 0.45 1 chop_bar_inverted chop_bar vssa}
+        {Mfoot sg13_hv_nmos 2 0.45 1 foot en vssa}
+    }
+    {n vssa
+        {Mcascode_np sg13_lv_nmos 4 10 1 outp bias_cascode_n lower_p}
+        {Mcascode_nn sg13_lv_nmos 4 10 1 outn bias_cascode_n lower_n}
+        {Minput_a sg13_lv_nmos 8 2 1 fold_a gate_a tail}
+        {Minput_b sg13_lv_nmos 8 2 1 fold_b gate_b tail}
+        {Mcascode_nn sg13_lv_nmos 4 10 1 outn bias_cascode_n lower_n}
+        {Mcascode_np sg13_lv_nmos 4 10 1 outp bias_cascode_n lower_p}
+        {Mcascode_replica sg13_lv_nmos 0.15 10 1 bias_cascode_n bias_cascode_n nominal}
+    }
+    {n vssa
+        {Msink_a sg13_lv_nmos 0.15 20 1 sink_a cmfb foot}
+        {Msink_b sg13_lv_nmos 0.15 20 1 sink_b cmfb foot}
+        {Msink_a sg13_lv_nmos 0.15 20 1 sink_a cmfb foot}
+        {Msink_b sg13_lv_nmos 0.15 20 1 sink_b cmfb foot}
+        {Msink_a sg13_lv_nmos 0.15 20 1 sink_a cmfb foot}
+        {Msink_b sg13_lv_nmos 0.15 20 1 sink_b cmfb foot}
+    }
+    {n vssa {Mtail sg13_lv_nmos 0.15 20 9 tail nominal foot}}
+    {n vssa {Mtail sg13_lv_nmos 0.15 20 8 tail nominal foot}}
+    {n vssa {Mtail sg13_lv_nmos 0.15 20 8 tail nominal foot}}
+    {n vssa
+        {Mnominal_1 sg13_lv_nmos 0.15 20 4 nominal nominal nominal_1}
+        {Mnominal_2 sg13_lv_nmos 0.15 20 4 nominal_1 nominal nominal_2}
+    }
+    {n vssa
+        {Mnominal_3 sg13_lv_nmos 0.15 20 4 nominal_2 nominal nominal_3}
+        {Mnominal_4 sg13_lv_nmos 0.15 20 4 nominal_3 nominal foot}
+    }
+    {p vdda
+        {Mcascode_pp sg13_lv_pmos 5 5 2 outp ib upper_p}
+        {Mcascode_pn sg13_lv_pmos 5 5 2 outn ib upper_n}
+        {Mcascode_pn sg13_lv_pmos 5 5 2 outn ib upper_n}
+        {Mcascode_pp sg13_lv_pmos 5 5 2 outp ib upper_p}
+        {Mcascode_pp sg13_lv_pmos 5 5 2 outp ib upper_p}
+        {Mcascode_pn sg13_lv_pmos 5 5 2 outn ib upper_n}
+        {Mcascode_pn sg13_lv_pmos 5 5 2 outn ib upper_n}
+        {Mcascode_pp sg13_lv_pmos 5 5 2 outp ib upper_p}
+    }
+    {p vdda {Mfold_a sg13_lv_pmos 0.5 40 2 fold_a ib vdda} {Mfold_b sg13_lv_pmos 0.5 40 2 fold_b ib vdda}}
+    {p vdda {Mfold_b sg13_lv_pmos 0.5 40 2 fold_b ib vdda} {Mfold_a sg13_lv_pmos 0.5 40 2 fold_a ib vdda}}
+    {p vdda {Mfold_a sg13_lv_pmos 0.5 40 2 fold_a ib vdda} {Mfold_b sg13_lv_pmos 0.5 40 2 fold_b ib vdda}}
+    {p vdda {Mfold_b sg13_lv_pmos 0.5 40 2 fold_b ib vdda} {Mfold_a sg13_lv_pmos 0.5 40 2 fold_a ib vdda}}
+    {p vdda {Mfold_b sg13_lv_pmos 0.5 40 2 fold_b ib vdda} {Mfold_a sg13_lv_pmos 0.5 40 2 fold_a ib vdda}}
+    {p vdda {Mfold_a sg13_lv_pmos 0.5 40 2 fold_a ib vdda} {Mfold_b sg13_lv_pmos 0.5 40 2 fold_b ib vdda}}
+    {p vdda {Mfold_b sg13_lv_pmos 0.5 40 2 fold_b ib vdda} {Mfold_a sg13_lv_pmos 0.5 40 2 fold_a ib vdda}}
+    {p vdda {Mfold_a sg13_lv_pmos 0.5 40 2 fold_a ib vdda} {Mfold_b sg13_lv_pmos 0.5 40 2 fold_b ib vdda}}
+    {p vdda
+        {Mib_upper sg13_lv_pmos 0.5 40 2 ib_middle ib vdda}
+        {Mbias_source_upper sg13_lv_pmos 0.5 40 2 source_middle ib vdda}
+    }
+    {p vdda
+        {Mib_lower sg13_lv_pmos 0.5 40 2 ib ib ib_middle}
+        {Mbias_source_lower sg13_lv_pmos 0.5 40 2 bias_cascode_n ib source_middle}
+    }
+    {c vssa
+        {Csense_p cap cmfb outp}
+        {Crefresh_p cap refresh_top_p refresh_bottom}
+        {Crefresh_n cap refresh_top_n refresh_bottom}
+        {Csense_n cap cmfb outn}
+    }
+}
+
+# give the spines their sides, from the arrays inwards
+# C2's plates sit between quiet nets, away from the outputs and the clocks.
+set spines_left {inp inn float_p float_n vssa b2_p b2_n vcm a2_p a2_n vdda sum_p sum_n}
+set spines_right {outp outn g1_p g1_n c1_p c1_n g49_p g49_n mid_p mid_n ph1 ph2 ph1e ph2e rst fast
+    slow ph1_bar chop chop_bar en ib vddd vssd}
+set ports {inp inn outp outn ph1 ph2 ph1e ph2e chop chop_bar vcm ib en rst fast vdda vssa vddd vssd}
+
+# paint a layer on a box in microns
+proc paint_um {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# read a generated cell's shapes
+# Magic has no query for a cell's rectangles, so the cell is saved and its file read back.
+proc cell_shapes {cell} {
+    global mag_folder file_unit
+    file mkdir $mag_folder
+    load $cell
+    save $mag_folder/$cell
+    load hpf
+    set shapes [dict create]
+    set layer ""
+    set handle [open $mag_folder/$cell.mag]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2] && $layer ne "checkpaint"} {
+            dict lappend shapes $layer [list [expr {$x1 * $file_unit}] [expr {$y1 * $file_unit}] \
+                [expr {$x2 * $file_unit}] [expr {$y2 * $file_unit}]]
+        }
+    }
+    close $handle
+    return $shapes
+}
+
+# bound a list of rectangles
+proc bounds {rectangles} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rectangles {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# make a transistor cell once and measure it
+# Gate contacts are left off: the kit's contact on a narrow device sits too close to the source and
+# drain metal (M1.b), so each row draws its own poly bar and one contact per device.
+proc transistor_cell {model w l nf} {
+    global cell_info
+    set cell [string map {. p} "${model}_w${w}_l${l}_f${nf}"]
+    if {[dict exists $cell_info $cell]} {return $cell}
+    box values 0 0 0 0
+    magic::gencell sg13g2::$model scratch w $w l $l nf $nf topc 0 botc 0 viagate 0 doports 0
+    set generated [instance list celldef scratch]
+    select cell scratch
+    delete
+    cellname rename $generated $cell
+    set shapes [cell_shapes $cell]
+    set all {}
+    dict for {layer rectangles} $shapes {set all [concat $all $rectangles]}
+    set gates {}
+    set diffusion {}
+    set contacts {}
+    foreach layer {nmos pmos hvnmos hvpmos} {
+        if {[dict exists $shapes $layer]} {set gates [concat $gates [dict get $shapes $layer]]}
+    }
+    foreach layer {ndiff pdiff hvndiff hvpdiff ndiffc pdiffc hvndiffc hvpdiffc} {
+        if {[dict exists $shapes $layer]} {set diffusion [concat $diffusion [dict get $shapes $layer]]}
+    }
+    foreach layer {ndiffc pdiffc hvndiffc hvpdiffc} {
+        if {[dict exists $shapes $layer]} {set contacts [concat $contacts [dict get $shapes $layer]]}
+    }
+    # group the contacts into source and drain columns
+    set columns [dict create]
+    foreach r $contacts {
+        set key [format %.3f [expr {([lindex $r 0] + [lindex $r 2]) / 2}]]
+        dict lappend columns $key $r
+    }
+    set column_list {}
+    foreach key [lsort -real [dict keys $columns]] {
+        set column_bounds [bounds [dict get $columns $key]]
+        lappend column_list [list $key [lindex $column_bounds 1] [lindex $column_bounds 3]]
+    }
+    if {[llength $column_list] != $nf + 1} {error "$cell: [llength $column_list] contact columns for $nf fingers"}
+    dict set cell_info $cell [dict create bbox [bounds $all] gates [lsort -real -index 0 $gates] \
+        diffusion [bounds $diffusion] columns $column_list]
+    return $cell
+}
+
+# place a transistor with its diffusion's lower left corner at x y
+# Returns the terminals as x, y, net, layer; columns alternate drain and source from the left.
+proc place_transistor {device x y} {
+    global cell_info instance_count
+    lassign $device name model w l nf drain gate source
+    set cell [transistor_cell $model $w $l $nf]
+    set info [dict get $cell_info $cell]
+    lassign [dict get $info bbox] bx1 by1 bx2 by2
+    lassign [dict get $info diffusion] dx1 dy1 dx2 dy2
+    set ox [expr {$x - $dx1}]
+    set oy [expr {$y - $dy1}]
+    box_um [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx1}] [expr {$oy + $by1}]
+    getcell $cell
+    dict incr instance_count $name
+    identify ${name}_[dict get $instance_count $name]
+    set terminals {}
+
+    # tap each source and drain column
+    # Narrow columns get more first metal to meet its minimum area.
+    set index 0
+    foreach column [dict get $info columns] {
+        lassign $column cx cy1 cy2
+        set cx [expr {$ox + $cx}]
+        set cy1 [expr {$oy + $cy1}]
+        set cy2 [expr {$oy + $cy2}]
+        if {$cy2 - $cy1 < 0.3} {paint_um m1 [expr {$cx - 0.15}] [expr {$cy1 - 0.2}] [expr {$cx + 0.15}] [expr {$cy2 + 0.05}]}
+        lappend terminals [list $cx [expr {($cy1 + $cy2) / 2}] [expr {$index % 2 ? $source : $drain}] m2]
+        incr index
+    }
+
+    # join the gates with a poly bar and contact it at the left
+    set bar [expr {$oy + $dy2 + 0.3}]
+    foreach g [dict get $info gates] {
+        lassign $g gx1 gy1 gx2 gy2
+        paint_um poly [expr {$ox + $gx1}] [expr {$oy + $gy2}] [expr {$ox + $gx2}] [expr {$bar + 0.3}]
+    }
+    set px [expr {$x - 0.5}]
+    set last [lindex [dict get $info gates] end]
+    paint_um poly [expr {$px - 0.18}] [expr {$bar - 0.03}] [expr {$ox + [lindex $last 2]}] [expr {$bar + 0.33}]
+    set py [expr {$bar + 0.15}]
+    paint_um m1 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.6}]
+    paint_um pc [expr {$px - 0.08}] [expr {$py - 0.08}] [expr {$px + 0.08}] [expr {$py + 0.08}]
+    paint_um via1 [expr {$px - 0.1}] [expr {$py + 0.3}] [expr {$px + 0.1}] [expr {$py + 0.5}]
+    lappend terminals [list $px [expr {$py + 0.4}] $gate m2]
+    return [list $terminals [expr {$ox + $dx2}] [expr {$py + 0.6}] [expr {$oy + $dy2}]]
+}
+
+# place a capacitor unit at x y
+# The top plate leaves upwards through TopMetal1 and a TopVia1 onto Metal5; the bottom plate through a
+# Via4 under its own corner. Both reach the channel above on Metal4.
+proc place_capacitor {device x y} {
+    global unit_size plate_inset top_via top_via_cover top_metal_space instance_count
+    lassign $device name kind top bottom
+    box_um $x $y $x $y
+    getcell hpf_unit
+    dict incr instance_count $name
+    identify ${name}_[dict get $instance_count $name]
+    set cx [expr {$x + $unit_size / 2}]
+    set vy [expr {$y + $unit_size + $top_metal_space + 0.7}]
+    paint_um m5 [expr {$cx - 0.6}] [expr {$vy - 0.6}] [expr {$cx + 0.6}] [expr {$vy + 1.6}]
+    paint_um via5 [expr {$cx - $top_via / 2}] [expr {$vy - $top_via / 2}] [expr {$cx + $top_via / 2}] [expr {$vy + $top_via / 2}]
+    paint_um m6 [expr {$cx - 0.82}] [expr {$y + $unit_size - $plate_inset - 1.0}] [expr {$cx + 0.82}] \
+        [expr {$vy + $top_via / 2 + $top_via_cover}]
+    paint_um via4 [expr {$cx - 0.1}] [expr {$vy + 1.0}] [expr {$cx + 0.1}] [expr {$vy + 1.2}]
+    set bx [expr {$x + 2.0}]
+    set by [expr {$y + $unit_size - 0.6}]
+    paint_um via4 [expr {$bx - 0.1}] [expr {$by - 0.1}] [expr {$bx + 0.1}] [expr {$by + 0.1}]
+    set terminals [list [list $cx [expr {$vy + 1.1}] $top m4] [list $bx $by $bottom m4]]
+    return [list $terminals [expr {$x + $unit_size}] [expr {$vy + 1.6}] [expr {$y + $unit_size}]]
+}
+
+# draw one row, its taps and its channel; returns the next row's base and the tracks used
+proc draw_row {row x0 y0} {
+    global device_gap device_lift track_pitch track_width via_size channel_gap spine_x
+    set rest [lassign $row well bulk]
+    set terminals {}
+    set cursor [expr {$x0 + 1.6}]
+    set top $y0
+    set device_top $y0
+    set previous ""
+
+    # place the devices from the left
+    foreach device $rest {
+        set model [lindex $device 1]
+        if {$previous ne "" && $previous ne $model} {set cursor [expr {$cursor + 1.0}]}
+        set previous $model
+        if {$well eq "c"} {
+            lassign [place_capacitor $device $cursor [expr {$y0 + 0.5}]] found right high device_high
+            set cursor [expr {$right + 4.0}]
+        } else {
+            lassign [place_transistor $device $cursor [expr {$y0 + $device_lift}]] found right high device_high
+            set cursor [expr {$right + $device_gap}]
+        }
+        set terminals [concat $terminals $found]
+        set top [expr {max($top, $high)}]
+        set device_top [expr {max($device_top, $device_high)}]
+    }
+    set x1 [expr {$cursor - $device_gap + 0.5}]
+
+    # tap the substrate or the well along the bottom
+    if {$well ne "c"} {
+        set diffusion [expr {$well eq "n" ? "psd" : "nsd"}]
+        set contact [expr {$well eq "n" ? "psc" : "nsc"}]
+        paint_um $diffusion $x0 $y0 $x1 [expr {$y0 + 0.6}]
+        paint_um $contact [expr {$x0 + 0.2}] [expr {$y0 + 0.22}] [expr {$x1 - 0.2}] [expr {$y0 + 0.38}]
+        paint_um m1 $x0 [expr {$y0 + 0.15}] $x1 [expr {$y0 + 0.45}]
+        set tx [expr {$x0 + 0.4}]
+        paint_um via1 [expr {$tx - 0.1}] [expr {$y0 + 0.2}] [expr {$tx + 0.1}] [expr {$y0 + 0.4}]
+        lappend terminals [list $tx [expr {$y0 + 0.3}] $bulk m2]
+        if {$well eq "p"} {paint_um nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$device_top + 0.5}]}
+    }
+
+    # stack the tracks, bulk first
+    set nets [expr {$well eq "c" ? {} : [list $bulk]}]
+    set reach [dict create]
+    foreach t $terminals {
+        if {[lindex $t 2] ni $nets} {lappend nets [lindex $t 2]}
+    }
+    set channel [expr {$top + 1.0}]
+    set tracks [dict create]
+    set index 0
+    foreach net $nets {
+        dict set tracks $net [expr {$channel + $index * $track_pitch + $track_width / 2}]
+        incr index
+    }
+
+    # rise from each terminal to its track
+    set half [expr {$via_size / 2}]
+    foreach t $terminals {
+        lassign $t tx ty net layer
+        set track_y [dict get $tracks $net]
+        if {$layer eq "m2"} {
+            paint_um m2 [expr {$tx - 0.1}] [expr {$ty - 0.15}] [expr {$tx + 0.1}] [expr {$track_y + 0.15}]
+            paint_um via2 [expr {$tx - $half}] [expr {$track_y - $half}] [expr {$tx + $half}] [expr {$track_y + $half}]
+        } else {
+            paint_um m4 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$track_y + 0.2}]
+            paint_um via3 [expr {$tx - $half}] [expr {$track_y - $half}] [expr {$tx + $half}] [expr {$track_y + $half}]
+        }
+        dict lappend reach $net $tx
+    }
+
+    # run each track to its spine, if it has one
+    dict for {net track_y} $tracks {
+        set xs [dict get $reach $net]
+        if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
+        paint_um m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$track_y - $track_width / 2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$track_y + $track_width / 2}]
+        if {[dict exists $spine_x $net]} {
+            set sx [dict get $spine_x $net]
+            paint_um via3 [expr {$sx - $half}] [expr {$track_y - $half}] [expr {$sx + $half}] [expr {$track_y + $half}]
+        }
+        box_um [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$track_y - $track_width / 2}] \
+            [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [expr {$track_y + $track_width / 2}]
+        label $net c m3
+    }
+    set next [expr {$channel + [llength $nets] * $track_pitch + $channel_gap}]
+    return [list $next $tracks $x1]
 }
 
 if {[catch {
     puts "hpf: drawing $gds_path"
+    set cell_info [dict create]
+    set instance_count [dict create]
 
     # make one unit with the kit's generator
     cellname create hpf
@@ -266,16 +659,101 @@ if {[catch {
     # draw CIN, C2 and CF on the left
     set size_a [draw_cluster cin_cf $map_cin_cf $legend_cin_cf $buses_cin_cf 0 0 right]
 
-    # keep the middle free for the switches and the OTA
-    # The switches and the OTA are placed here later; the buses of both clusters face this gap.
-    set gap 160.0
-    set middle_left [expr {[lindex $size_a 2] + 2.0}]
-    set middle_right [expr {$middle_left + $gap}]
-    puts [format "hpf: switches and OTA go between x = %.1f and %.1f um" $middle_left $middle_right]
+    # count the channels each net reaches
+    foreach row $rows {
+        set seen {}
+        foreach device [lrange $row 2 end] {
+            set nets [expr {[lindex $device 1] eq "cap" ? [lrange $device 2 3] : [lrange $device 5 7]}]
+            foreach net [concat [lindex $row 1] $nets] {
+                if {$net ni $seen} {lappend seen $net; dict incr channels $net}
+            }
+        }
+    }
+
+    # give a spine to every net that leaves its channel, meets an array or is a port
+    set left {}
+    set right {}
+    dict for {net count} $channels {
+        if {$net in $spines_left || $net in $spines_right} continue
+        if {$count > 1 || $net in $ports} {lappend right $net}
+    }
+    set left [lmap net $spines_left {expr {[dict exists $channels $net] || $net in $buses_cin_cf ? $net : [continue]}}]
+    set right [concat [lmap net $spines_right {expr {[dict exists $channels $net] || $net in $ports ? $net : [continue]}}] $right]
+    set middle_left [expr {[lindex $size_a 2] + 4.0}]
+    set spine_x [dict create]
+    set index 0
+    foreach net $left {
+        dict set spine_x $net [expr {$middle_left + $index * $spine_pitch}]
+        incr index
+    }
+    set rows_left [expr {$middle_left + $index * $spine_pitch + 2.0}]
+    set rows_right [expr {$rows_left + $row_width}]
+    set index 0
+    foreach net $right {
+        dict set spine_x $net [expr {$rows_right + 2.0 + $index * $spine_pitch}]
+        incr index
+    }
+    set middle_right [expr {$rows_right + 2.0 + $index * $spine_pitch + 2.0}]
+
+    # draw the rows from the bottom
+    set y 0.0
+    set row_tracks {}
+    foreach row $rows {
+        lassign [draw_row $row $rows_left $y] y tracks x1
+        if {$x1 > $rows_right} {error [format "row [llength $row_tracks] ends at %.1f, past %.1f um" $x1 $rows_right]}
+        lappend row_tracks $tracks
+    }
+    puts [format "hpf: %d rows between x = %.1f and %.1f, up to y = %.1f um" [llength $rows] $rows_left $rows_right $y]
+    puts "hpf: [llength $left] spines on the left, [llength $right] on the right"
 
     # draw CG and C1 on the right
     set buses_width [expr {[llength $buses_cg_c1] * $bus_pitch + $bus_pitch}]
-    draw_cluster cg_c1 $map_cg_c1 $legend_cg_c1 $buses_cg_c1 [expr {$middle_right + $buses_width}] 0 left
+    set size_b [draw_cluster cg_c1 $map_cg_c1 $legend_cg_c1 $buses_cg_c1 [expr {$middle_right + $buses_width}] 0 left]
+
+    # fan the array buses out below the arrays to their spines
+    set level 0
+    set half [expr {$via_size / 2}]
+    set spine_low [dict create]
+    set spine_high [dict create]
+    foreach {buses bus_x} [list $buses_cin_cf [lindex $size_a 3] $buses_cg_c1 [lindex $size_b 3]] {
+        foreach net $buses {
+            set fy [expr {-8.0 - $level * $fan_pitch}]
+            set bx [expr {[dict get $bus_x $net] + $bus_width / 2}]
+            set sx [dict get $spine_x $net]
+            paint_um m3 [expr {$bx - $bus_width / 2}] [expr {$fy - 0.5}] [expr {$bx + $bus_width / 2}] -6.0
+            paint_um m4 [expr {$bx - 0.3}] [expr {$fy - 0.3}] [expr {$bx + 0.3}] [expr {$fy + 0.3}]
+            paint_um via3 [expr {$bx - $half}] [expr {$fy - $half}] [expr {$bx + $half}] [expr {$fy + $half}]
+            paint_um via4 [expr {$bx - $half}] [expr {$fy - $half}] [expr {$bx + $half}] [expr {$fy + $half}]
+            paint_um m5 [expr {min($bx, $sx) - 0.3}] [expr {$fy - $fan_width / 2}] [expr {max($bx, $sx) + 0.3}] [expr {$fy + $fan_width / 2}]
+            paint_um via4 [expr {$sx - $half}] [expr {$fy - $half}] [expr {$sx + $half}] [expr {$fy + $half}]
+            dict lappend spine_ys $net $fy
+            incr level
+        }
+    }
+    set bottom [expr {-8.0 - $level * $fan_pitch - 1.0}]
+
+    # draw the spines over every track they serve
+    foreach tracks $row_tracks {
+        dict for {net track_y} $tracks {
+            if {[dict exists $spine_x $net]} {dict lappend spine_ys $net $track_y}
+        }
+    }
+    dict for {net sx} $spine_x {
+        set ys [dict get $spine_ys $net]
+        if {$net in $ports} {lappend ys $bottom}
+        paint_um m4 [expr {$sx - $spine_width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+            [expr {$sx + $spine_width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    }
+
+    # label the ports at the bottom edge
+    foreach net $ports {
+        set sx [dict get $spine_x $net]
+        box_um [expr {$sx - $spine_width / 2}] [expr {$bottom - 0.3}] [expr {$sx + $spine_width / 2}] [expr {$bottom + 0.7}]
+        label $net s m4
+        select area label
+        port make
+        select clear
+    }
 
     # write the GDS
     select top cell

@@ -109,15 +109,8 @@ XSshare_top_n refresh_top_n ph1 outn vdda sg13_lv_pmos w=0.15u l=0.13u $ same
 XSsample_bottom refresh_bottom ph1 nominal vssa sg13_lv_nmos w=0.15u l=0.13u $ minimum size for low gate leakage
 XSshare_bottom refresh_bottom ph2 cmfb vssa sg13_lv_nmos w=0.15u l=0.13u $ minimum size for low gate leakage
 
-* estimate wire loads
-* The refresh plates float between phases. Without some capacitance to ground (the MIM model has
-* no bottom-plate parasitic) such islands made the stage transients stop on time-step failures.
-Cwire_refresh_top_p refresh_top_p vssa 5f
-Cwire_refresh_top_n refresh_top_n vssa 5f
-Cwire_refresh_bottom refresh_bottom vssa 5f
-* The gates float in the chopper's gap; their wiring counts in the gate-side capacitance.
-Cwire_gate_a gate_a vssa 5f
-Cwire_gate_b gate_b vssa 5f
+* Wiring capacitance, the floating plates' and gates' included, now comes from extraction of the
+* drawn HPF.
 
 * hold the outputs at vcm while disabled
 * With the clocks running and the OTA off, the capacitor network would pump floating plates past the

@@ -264,7 +264,8 @@ set mag_folder build/layout/cells
 set file_unit 0.005
 
 # list the rows from the bottom
-# A row is its well, its bulk net and its devices. A transistor is: name, model, finger width, length,
+# A row is its well (n, p, d for NMOS on the digital substrate, c for capacitors), its bulk net and its
+# devices. The OTA's inputs are the summing nodes: its inp is sum_n. A transistor is: name, model, finger width, length,
 # fingers, drain, gate, source. A capacitor is: name, cap, top plate, bottom plate.
 # Devices split into several instances keep one name; pairs alternate or mirror about the row's centre.
 set rows {
@@ -290,16 +291,14 @@ set rows {
         {Sg49f sg13_lv_nmos 0.3 0.5 1 g49_p fast g49_n}
         {Sg49s_n sg13_lv_nmos 0.15 0.3 1 mid_n slow outn}
         {Sg49o_n sg13_lv_nmos 0.15 0.3 1 g49_n ph2 mid_n}
-        {Mph1_bar_n sg13_lv_nmos 0.15 1 1 ph1_bar ph1 vssd}
-        {Mslow_n sg13_lv_nmos 0.3 0.13 1 slow fast vssd}
     }
     {p vdda
         {Sc2b_p sg13_lv_pmos 0.15 0.13 1 b2_p ph1_bar sum_p}
         {Sc2b_n sg13_lv_pmos 0.15 0.13 1 b2_n ph1_bar sum_n}
-        {Sinput_a_p sg13_lv_pmos 0.15 0.13 1 gate_a chop_inverted inp}
-        {Sinput_b_p sg13_lv_pmos 0.15 0.13 1 gate_b chop_bar_inverted inp}
-        {Sinput_a_n sg13_lv_pmos 0.15 0.13 1 gate_a chop_bar_inverted inn}
-        {Sinput_b_n sg13_lv_pmos 0.15 0.13 1 gate_b chop_inverted inn}
+        {Sinput_a_p sg13_lv_pmos 0.15 0.13 1 gate_a chop_inverted sum_n}
+        {Sinput_b_p sg13_lv_pmos 0.15 0.13 1 gate_b chop_bar_inverted sum_n}
+        {Sinput_a_n sg13_lv_pmos 0.15 0.13 1 gate_a chop_bar_inverted sum_p}
+        {Sinput_b_n sg13_lv_pmos 0.15 0.13 1 gate_b chop_inverted sum_p}
         {Sfold_a_p sg13_lv_pmos 0.15 0.13 1 fold_a chop upper_p}
         {Sfold_b_p sg13_lv_pmos 0.15 0.13 1 fold_b chop_bar upper_p}
         {Sfold_a_n sg13_lv_pmos 0.15 0.13 1 fold_a chop_bar upper_n}
@@ -315,6 +314,10 @@ set rows {
     {p vddd
         {Mph1_bar_p sg13_lv_pmos 0.3 1 1 ph1_bar ph1 vddd}
         {Mslow_p sg13_lv_pmos 0.3 0.13 1 slow fast vddd}
+    }
+    {d vssd
+        {Mph1_bar_n sg13_lv_nmos 0.15 1 1 ph1_bar ph1 vssd}
+        {Mslow_n sg13_lv_nmos 0.3 0.13 1 slow fast vssd}
     }
     {n vssa
         {Ssink_a_p sg13_lv_nmos 0.15 0.13 1 sink_a chop_bar_inverted lower_p}
@@ -405,12 +408,16 @@ proc paint_um {layer x1 y1 x2 y2} {
 }
 
 # read a generated cell's shapes
-# Magic has no query for a cell's rectangles, so the cell is saved and its file read back.
+# Magic has no query for a cell's rectangles, so the cell is saved and its file read back. Saving
+# under a path would rename the cell, so it is saved from inside the folder.
 proc cell_shapes {cell} {
     global mag_folder file_unit
     file mkdir $mag_folder
     load $cell
-    save $mag_folder/$cell
+    set here [pwd]
+    cd $mag_folder
+    save $cell
+    cd $here
     load hpf
     set shapes [dict create]
     set layer ""
@@ -583,14 +590,16 @@ proc draw_row {row x0 y0} {
 
     # tap the substrate or the well along the bottom
     if {$well ne "c"} {
-        set diffusion [expr {$well eq "n" ? "psd" : "nsd"}]
-        set contact [expr {$well eq "n" ? "psc" : "nsc"}]
+        set diffusion [expr {$well eq "p" ? "nsd" : "psd"}]
+        set contact [expr {$well eq "p" ? "nsc" : "psc"}]
         paint_um $diffusion $x0 $y0 $x1 [expr {$y0 + 0.6}]
         paint_um $contact [expr {$x0 + 0.2}] [expr {$y0 + 0.22}] [expr {$x1 - 0.2}] [expr {$y0 + 0.38}]
         paint_um m1 $x0 [expr {$y0 + 0.15}] $x1 [expr {$y0 + 0.45}]
         set tx [expr {$x0 + 0.4}]
         paint_um via1 [expr {$tx - 0.1}] [expr {$y0 + 0.2}] [expr {$tx + 0.1}] [expr {$y0 + 0.4}]
         lappend terminals [list $tx [expr {$y0 + 0.3}] $bulk m2]
+        # The digital substrate marker gives vssd's devices their own body net, as the schematic has.
+        if {$well eq "d"} {paint_um digisub [expr {$x0 - 1.0}] [expr {$y0 - 1.0}] [expr {$x1 + 1.0}] [expr {$device_top + 1.5}]}
         if {$well eq "p"} {paint_um nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$device_top + 0.5}]}
     }
 

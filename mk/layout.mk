@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= python3
 
-.PHONY: gds drc layout_image
+.PHONY: gds drc extract layout_image
 
 # draw the HPF in Magic
 build/gds/hpf.gds: layout/hpf.tcl
@@ -19,6 +19,17 @@ drc: build/gds/hpf.gds
 	rm -rf build/drc/hpf
 	nice -n 19 $(PYTHON_EXE) $(KIT_DRC) --path=$< --topcell=hpf --mp=1 --density_thr=1 --no_density \
 		--run_dir=build/drc/hpf
+
+# extract the HPF's capacitance with Magic
+# signoff extract runs Magic (capacitance only) and names the nets as the schematic does.
+build/extracted/hpf.spice: build/gds/hpf.gds cells/hpf.spice cells/ota_hpf.spice
+	nice -n 19 $(SIGNOFF) extract signoff/hpf.toml hpf
+
+# merge the fingers into one device each for simulation
+build/extracted/hpf_merged.spice: build/extracted/hpf.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
+
+extract: build/extracted/hpf_merged.spice
 
 # draw the HPF for the documents
 doc/hpf_layout.png: build/gds/hpf.gds scripts/plot_layout.py

@@ -333,10 +333,10 @@ set rows {
         {Mfoot sg13_hv_nmos 2 0.45 1 foot en vssa}
     }
     {n vssa
-        {Mcascode_np sg13_lv_nmos 4 10 1 outp bias_cascode_n lower_p}
-        {Mcascode_nn sg13_lv_nmos 4 10 1 outn bias_cascode_n lower_n}
         {Minput_a sg13_lv_nmos 8 2 1 fold_a gate_a tail}
         {Minput_b sg13_lv_nmos 8 2 1 fold_b gate_b tail}
+        {Mcascode_np sg13_lv_nmos 4 10 1 outp bias_cascode_n lower_p}
+        {Mcascode_nn sg13_lv_nmos 4 10 1 outn bias_cascode_n lower_n}
         {Mcascode_nn sg13_lv_nmos 4 10 1 outn bias_cascode_n lower_n}
         {Mcascode_np sg13_lv_nmos 4 10 1 outp bias_cascode_n lower_p}
         {Mcascode_replica sg13_lv_nmos 0.15 10 1 bias_cascode_n bias_cascode_n nominal}
@@ -396,9 +396,12 @@ set rows {
 
 # give the spines their sides, from the arrays inwards
 # C2's plates sit between quiet nets, away from the outputs and the clocks.
-set spines_left {inp inn float_p float_n vssa b2_p b2_n vcm a2_p a2_n vdda sum_p sum_n}
+set spines_left {inp inn float_p float_n vssa b2_p b2_n vcm a2_p a2_n vdda sum_p sum_n gate_a gate_b}
 set spines_right {outp outn g1_p g1_n c1_p c1_n g49_p g49_n mid_p mid_n ph1 ph2 ph1e ph2e rst fast
     slow ph1_bar chop chop_bar en ib vddd vssd}
+# stack these first in each channel, the outputs and clocks further up
+# The input gates' wiring counts in the chopper's kT/C noise, so their tracks stay short and low.
+set quiet_first {vssa vcm b2_p b2_n a2_p a2_n sum_p sum_n gate_a gate_b}
 set ports {inp inn outp outn ph1 ph2 ph1e ph2e chop chop_bar vcm ib en rst fast vdda vssa vddd vssd}
 
 # paint a layer on a box in microns
@@ -562,7 +565,7 @@ proc place_capacitor {device x y} {
 
 # draw one row, its taps and its channel; returns the next row's base and the tracks used
 proc draw_row {row x0 y0} {
-    global device_gap device_lift track_pitch track_width via_size channel_gap spine_x
+    global device_gap device_lift track_pitch track_width via_size channel_gap spine_x quiet_first
     set rest [lassign $row well bulk]
     set terminals {}
     set cursor [expr {$x0 + 1.6}]
@@ -606,8 +609,12 @@ proc draw_row {row x0 y0} {
     # stack the tracks, bulk first
     set nets [expr {$well eq "c" ? {} : [list $bulk]}]
     set reach [dict create]
-    foreach t $terminals {
-        if {[lindex $t 2] ni $nets} {lappend nets [lindex $t 2]}
+    set present [lmap t $terminals {lindex $t 2}]
+    foreach net $quiet_first {
+        if {$net in $present && $net ni $nets} {lappend nets $net}
+    }
+    foreach net $present {
+        if {$net ni $nets} {lappend nets $net}
     }
     set channel [expr {$top + 1.0}]
     set tracks [dict create]

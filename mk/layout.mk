@@ -21,9 +21,9 @@ drc: build/gds/hpf.gds
 		--run_dir=build/drc/hpf
 
 # extract the HPF's capacitance with Magic
-# signoff extract runs Magic (capacitance only) and names the nets as the schematic does.
-build/extracted/hpf.spice: build/gds/hpf.gds cells/hpf.spice cells/ota_hpf.spice
-	nice -n 19 $(SIGNOFF) extract signoff/hpf.toml hpf
+build/extracted/hpf.spice: build/gds/hpf.gds layout/hpf_extract.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && nice -n 19 magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hpf_extract.tcl </dev/null
 
 # merge the fingers into one device each for simulation
 build/extracted/hpf_merged.spice: build/extracted/hpf.spice scripts/merge_fingers.py

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merge extracted transistor fingers."""
+"""Merge extracted transistor fingers and capacitor units."""
 
 import re
 import sys
@@ -9,6 +9,7 @@ from pathlib import Path
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+CAP_MODEL = "cap_cmim"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+0-9.eE]+?)([fpnum]?)$")
 
@@ -35,8 +36,23 @@ def join_lines(text):
     return lines
 
 
+def strip_size(area, perimeter):
+    """Width and length of the rectangle with this area and perimeter."""
+    half = perimeter / 2
+    root = half * half - 4 * area
+    if root < 0:
+        raise MergeError(f"no rectangle has area {area:.4g} and perimeter {perimeter:.4g}")
+    width = (half - root ** 0.5) / 2
+    return width, half - width
+
+
 def merge(text):
-    """Return the netlist with parallel fingers as one device each, and the counts before and after."""
+    """Return the netlist with parallel fingers as one device each, and the counts before and after.
+
+    Parallel capacitor units become one strip with their total area and perimeter, as the schematic
+    draws them, so the kit's model gives the same capacitance with one internal node in place of many.
+    Units with both plates on one net (dummies) are dropped.
+    """
     lines = join_lines(text)
     groups = {}
     order = []
@@ -44,7 +60,19 @@ def merge(text):
     fingers = 0
     for line in lines:
         fields = line.split()
-        if len(fields) >= 6 and fields[0][0] in "Xx" and fields[5] in MOS_MODELS:
+        if len(fields) >= 4 and fields[0][0] in "Xx" and fields[3] == CAP_MODEL:
+            name, top, bottom = fields[:3]
+            parameters = dict(field.split("=", 1) for field in fields[4:])
+            if top == bottom:
+                continue
+            width, length = value(parameters["w"]), value(parameters["l"])
+            key = (CAP_MODEL, top, bottom)
+            if key not in groups:
+                groups[key] = {"name": name, "top": top, "bottom": bottom, "area": 0.0, "perimeter": 0.0}
+                kept.append(key)
+            groups[key]["area"] += width * length
+            groups[key]["perimeter"] += 2 * (width + length)
+        elif len(fields) >= 6 and fields[0][0] in "Xx" and fields[5] in MOS_MODELS:
             fingers += 1
             name, drain, gate, source, bulk, model = fields[:6]
             parameters = dict(field.split("=", 1) for field in fields[6:])
@@ -75,6 +103,11 @@ def merge(text):
             result.append(item)
             continue
         group = groups[item]
+        if item[0] == CAP_MODEL:
+            width, length = strip_size(group["area"], group["perimeter"])
+            result.append(f"{group['name']} {group['top']} {group['bottom']} {CAP_MODEL} "
+                          f"w={width * 1e6:.4f}u l={length * 1e6:.4f}u")
+            continue
         parameters = dict(group["parameters"])
         for parameter in SUMMED:
             if parameter in parameters:

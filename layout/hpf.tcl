@@ -395,13 +395,23 @@ set rows {
 }
 
 # give the spines their sides, from the arrays inwards
-# C2's plates sit between quiet nets, away from the outputs and the clocks.
-set spines_left {inp inn float_p float_n vssa b2_p b2_n vcm a2_p a2_n vdda sum_p sum_n gate_a gate_b}
-set spines_right {outp outn g1_p g1_n c1_p c1_n g49_p g49_n mid_p mid_n ph1 ph2 ph1e ph2e rst fast
-    slow ph1_bar chop chop_bar en ib vddd vssd}
-# stack these first in each channel, the outputs and clocks further up
-# The input gates' wiring counts in the chopper's kT/C noise, so their tracks stay short and low.
-set quiet_first {vssa vcm b2_p b2_n a2_p a2_n sum_p sum_n gate_a gate_b}
+# Each side is a palindrome of twins about quiet nets in the middle, so the two halves of the
+# differential circuit see the same neighbours. C2's plates sit next to the quiet middle.
+set spines_left {inp float_p a2_p sum_p gate_a b2_p vssa vcm vdda b2_n gate_b sum_n a2_n float_n inn}
+set spines_right {outp g1_p c1_p g49_p mid_p fold_a upper_p lower_p sink_a refresh_top_p chop chop_inverted
+    vddd ph1 ph2 ph1e ph2e rst fast slow ph1_bar en ib tail foot nominal nominal_1 nominal_2 nominal_3
+    bias_cascode_n cmfb refresh_bottom ib_middle source_middle vssd
+    chop_bar_inverted chop_bar refresh_top_n sink_b lower_n upper_n fold_b mid_n g49_n c1_n g1_n outn}
+
+# pair each net with its twin on the other side
+set twins {b2_p b2_n a2_p a2_n sum_p sum_n gate_a gate_b outp outn float_p float_n c1_p c1_n g1_p g1_n
+    g49_p g49_n mid_p mid_n fold_a fold_b upper_p upper_n lower_p lower_n sink_a sink_b
+    refresh_top_p refresh_top_n chop chop_bar chop_inverted chop_bar_inverted inp inn}
+
+# stack C2's plates outermost in each channel, the clocks in the middle
+# A channel is the bulk, one side's nets, a shield, the single nets, a shield, the other side's nets
+# in mirror order and the bulk again, so twins see mirrored neighbours.
+set twins_first {b2_p a2_p sum_p gate_a}
 set ports {inp inn outp outn ph1 ph2 ph1e ph2e chop chop_bar vcm ib en rst fast vdda vssa vddd vssd}
 
 # paint a layer on a box in microns
@@ -565,7 +575,7 @@ proc place_capacitor {device x y} {
 
 # draw one row, its taps and its channel; returns the next row's base and the tracks used
 proc draw_row {row x0 y0} {
-    global device_gap device_lift track_pitch track_width via_size channel_gap spine_x quiet_first
+    global device_gap device_lift track_pitch track_width via_size channel_gap spine_x twins twins_first shield_ys
     set rest [lassign $row well bulk]
     set terminals {}
     set cursor [expr {$x0 + 1.6}]
@@ -606,23 +616,35 @@ proc draw_row {row x0 y0} {
         if {$well eq "p"} {paint_um nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$device_top + 0.5}]}
     }
 
-    # stack the tracks, bulk first
-    set nets [expr {$well eq "c" ? {} : [list $bulk]}]
-    set reach [dict create]
+    # stack the tracks: bulk, one side, shield, singles, shield, the other side mirrored, bulk
+    set shield [expr {$well eq "c" ? "vssa" : $bulk}]
     set present [lmap t $terminals {lindex $t 2}]
-    foreach net $quiet_first {
-        if {$net in $present && $net ni $nets} {lappend nets $net}
+    set first_side {}
+    set second_side {}
+    set singles {}
+    foreach net [concat $twins_first $present] {
+        if {$net ni $present || $net eq $shield || $net in $first_side || $net in $second_side || $net in $singles} continue
+        if {[dict exists $twins $net] && [dict get $twins $net] in $present} {
+            lappend first_side $net
+            lappend second_side [dict get $twins $net]
+        } elseif {[lsearch -exact [dict values $twins] $net] >= 0 && \
+                [lindex [dict keys $twins] [lsearch -exact [dict values $twins] $net]] in $present} {
+            continue
+        } else {
+            lappend singles $net
+        }
     }
-    foreach net $present {
-        if {$net ni $nets} {lappend nets $net}
-    }
+    set order [concat [list $shield] $first_side [list $shield] $singles [list $shield] [lreverse $second_side] [list $shield]]
     set channel [expr {$top + 1.0}]
     set tracks [dict create]
+    set shields {}
     set index 0
-    foreach net $nets {
-        dict set tracks $net [expr {$channel + $index * $track_pitch + $track_width / 2}]
+    foreach net $order {
+        set track_y [expr {$channel + $index * $track_pitch + $track_width / 2}]
+        if {[dict exists $tracks $net]} {lappend shields $track_y} else {dict set tracks $net $track_y}
         incr index
     }
+    set reach [dict create $shield [list $x0 $x1]]
 
     # rise from each terminal to its track
     set half [expr {$via_size / 2}]
@@ -640,6 +662,15 @@ proc draw_row {row x0 y0} {
     }
 
     # run each track to its spine, if it has one
+    # run the shields across the row to the bulk's spine
+    foreach track_y $shields {
+        set xs [list $x0 $x1 [dict get $spine_x $shield]]
+        paint_um m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$track_y - $track_width / 2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$track_y + $track_width / 2}]
+        set sx [dict get $spine_x $shield]
+        paint_um via3 [expr {$sx - $half}] [expr {$track_y - $half}] [expr {$sx + $half}] [expr {$track_y + $half}]
+        dict lappend shield_ys $shield $track_y
+    }
     dict for {net track_y} $tracks {
         set xs [dict get $reach $net]
         if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
@@ -653,7 +684,7 @@ proc draw_row {row x0 y0} {
             [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [expr {$track_y + $track_width / 2}]
         label $net c m3
     }
-    set next [expr {$channel + [llength $nets] * $track_pitch + $channel_gap}]
+    set next [expr {$channel + [llength $order] * $track_pitch + $channel_gap}]
     return [list $next $tracks $x1]
 }
 
@@ -661,6 +692,7 @@ if {[catch {
     puts "hpf: drawing $gds_path"
     set cell_info [dict create]
     set instance_count [dict create]
+    set shield_ys [dict create]
 
     # make one unit with the kit's generator
     cellname create hpf
@@ -753,6 +785,9 @@ if {[catch {
         dict for {net track_y} $tracks {
             if {[dict exists $spine_x $net]} {dict lappend spine_ys $net $track_y}
         }
+    }
+    dict for {net ys} $shield_ys {
+        foreach y $ys {dict lappend spine_ys $net $y}
     }
     dict for {net sx} $spine_x {
         set ys [dict get $spine_ys $net]

@@ -408,9 +408,10 @@ set twins {b2_p b2_n a2_p a2_n sum_p sum_n gate_a gate_b outp outn float_p float
     g49_p g49_n mid_p mid_n fold_a fold_b upper_p upper_n lower_p lower_n sink_a sink_b
     refresh_top_p refresh_top_n chop chop_bar chop_inverted chop_bar_inverted inp inn}
 
-# stack C2's plates outermost in each channel, the clocks in the middle
-# A channel is the bulk, one side's nets, a shield, the single nets, a shield, the other side's nets
-# in mirror order and the bulk again, so twins see mirrored neighbours.
+# stack the single nets low in each channel, then each pair of twins between shields
+# Twins lie side by side between two shields, so each sees one shield and its twin, and the rises
+# to both cross the same tracks below them. A mirrored channel made one twin's rises cross all the
+# clock tracks: about 1 fF more from ph1_bar and ph2e onto b2_n than onto b2_p.
 set twins_first {b2_p a2_p sum_p gate_a}
 set ports {inp inn outp outn ph1 ph2 ph1e ph2e chop chop_bar vcm ib en rst fast vdda vssa vddd vssd}
 
@@ -616,7 +617,7 @@ proc draw_row {row x0 y0} {
         if {$well eq "p"} {paint_um nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$device_top + 0.5}]}
     }
 
-    # stack the tracks: bulk, one side, shield, singles, shield, the other side mirrored, bulk
+    # stack the tracks: bulk, singles, shield, then twins and a shield for each pair
     set shield [expr {$well eq "c" ? "vssa" : $bulk}]
     set present [lmap t $terminals {lindex $t 2}]
     set first_side {}
@@ -634,7 +635,8 @@ proc draw_row {row x0 y0} {
             lappend singles $net
         }
     }
-    set order [concat [list $shield] $first_side [list $shield] $singles [list $shield] [lreverse $second_side] [list $shield]]
+    set order [concat [list $shield] $singles [list $shield]]
+    foreach net $first_side twin $second_side {lappend order $net $twin $shield}
     set channel [expr {$top + 1.0}]
     set tracks [dict create]
     set shields {}

@@ -175,11 +175,21 @@ proc draw_cluster {name map legend buses x0 y0 side} {
 
     # wire each row
     # Bottom plates go down to Metal4 tracks under the row, top plates up to Metal5 tracks in the channel above.
+    # Every other row swaps each pair of twins, so each twin lies next to the plates, and next to the
+    # dummies' vssa track, as often as the other: in one order sum_n took 350 fF more to vssa than sum_p.
+    set swapped {}
+    foreach net $buses {
+        set twin [regsub {_p$} $net _n]
+        if {$twin eq $net} {set twin [regsub {_n$} $net _p]}
+        if {$twin eq $net} {set twin [string map {inp inn inn inp} $net]}
+        lappend swapped [expr {$twin in $buses ? $twin : $net}]
+    }
     for {set r 0} {$r < $rows} {incr r} {
         set y [expr {$y0 + $r * $pitch_y}]
+        set row_buses [expr {$r % 2 ? $swapped : $buses}]
         foreach plate {bottom top} {
             set k 0
-            foreach net $buses {
+            foreach net $row_buses {
                 set taps {}
                 for {set c 0} {$c < $columns} {incr c} {
                     if {[dict get $net_of $plate [lindex $grid $r $c]] eq $net} {

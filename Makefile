@@ -12,7 +12,7 @@ include mk/sequencer.mk
 include mk/layout.mk
 
 # build what the benches load
-build: build/sequencer.vvp $(VENV)/ready
+build: build/sequencer.vvp $(VENV)/ready build/extracted/hpf_merged.spice lvs_cells
 
 # install the Python packages that the scripts import
 $(VENV)/ready:

@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= python3
 
-.PHONY: gds drc layout_image
+.PHONY: gds drc extract layout_image lvs_cells
 
 # draw the HPF in Magic
 build/gds/hpf.gds: layout/hpf.tcl
@@ -20,8 +20,28 @@ drc: build/gds/hpf.gds
 	nice -n 19 $(PYTHON_EXE) $(KIT_DRC) --path=$< --topcell=hpf --mp=1 --density_thr=1 --no_density \
 		--run_dir=build/drc/hpf
 
+# extract the HPF's capacitance with Magic
+build/extracted/hpf.spice: build/gds/hpf.gds layout/hpf_extract.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && nice -n 19 magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hpf_extract.tcl </dev/null
+
+# merge the fingers into one device each for simulation
+build/extracted/hpf_merged.spice: build/extracted/hpf.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
+
+extract: build/extracted/hpf_merged.spice
+
 # draw the HPF for the documents
 doc/hpf_layout.png: build/gds/hpf.gds scripts/plot_layout.py
 	nice -n 19 $(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 layout_image: doc/hpf_layout.png
+
+# copy the HPF's cells without their wire estimates for LVS
+# The front end's schematic benches keep the estimates until they run the extracted HPF; extraction
+# gives the drawn HPF its real wiring capacitance, so LVS compares the devices alone.
+build/lvs/%.spice: cells/%.spice
+	@mkdir -p $(@D)
+	grep -v '^Cwire_' $< > $@
+
+lvs_cells: build/lvs/hpf.spice build/lvs/ota_hpf.spice

@@ -731,14 +731,13 @@ if {[catch {
     }
 
     # give a spine to every net that leaves its channel, meets an array or is a port
-    set left {}
-    set right {}
     dict for {net count} $channels {
-        if {$net in $spines_left || $net in $spines_right} continue
-        if {$count > 1 || $net in $ports} {lappend right $net}
+        if {($count > 1 || $net in $ports) && $net ni $spines_left && $net ni $spines_right} {
+            error "$net leaves its channel but has no place among the spines"
+        }
     }
     set left [lmap net $spines_left {expr {[dict exists $channels $net] || $net in $buses_cin_cf ? $net : [continue]}}]
-    set right [concat [lmap net $spines_right {expr {[dict exists $channels $net] || $net in $ports ? $net : [continue]}}] $right]
+    set right [lmap net $spines_right {expr {[dict exists $channels $net] || $net in $ports ? $net : [continue]}}]
     set middle_left [expr {[lindex $size_a 2] + 4.0}]
     set spine_x [dict create]
     set index 0

@@ -147,7 +147,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing it
 | `make c2check` | checks the noise script's transfers from C2 and from the HPF OTA's two noise instants against a seeded transient run at typ (about 25 minutes) and writes `runs/c2_noise_check.txt` |
 | `make crossings` | runs the shortest bench of each block once at four crossing corners (`crossings/crossings.toml`, outside CI, about 5 minutes on 2 cores) and writes `runs/crossings.md` |
 | `bash .ci/run` | installs what CI needs, runs the tests and `signoff run` on every configuration |
-| `make gds` | draws the HPF capacitor clusters with Magic (`layout/hpf.tcl`) into `build/gds/hpf.gds` |
+| `make gds` | draws the HPF stage with Magic (`layout/hpf.tcl`) into `build/gds/hpf.gds` |
 | `make drc` | checks `build/gds/hpf.gds` with the kit's KLayout deck on one thread, without density |
 | `make layout_image` | redraws `doc/hpf_layout.png` from `build/gds/hpf.gds` |
 
@@ -169,25 +169,27 @@ The figures are recorded in `runs/noise_estimate.txt`.
 
 ## Layout
 
-The HPF's capacitors are drawn by `layout/hpf.tcl` from the kit's `cap_cmim` generator, as two
-common-centroid clusters with a ring of dummy units tied to vssa. The CIN, C2 and CF cluster is on the
-left and the CG and C1 cluster on the right, and the space between them is kept for the switches and the OTA,
-which are not drawn yet. Every capacitor of more than one unit has its centroid on its cluster's centre, so
-it shares it with its twin on the other side. The single units (C2, C1 and CG's fast-mode unit) sit one
-pitch from the centre, mirrored. The script checks the unit counts and the centroids and stops on an error.
+`layout/hpf.tcl` draws the whole HPF stage with Magic from the kit's own device generators (`cap_cmim`
+and the lv and hv MOS) and wires it by explicit tracks and spines: two common-centroid capacitor clusters
+(CIN, C2 and CF on the left, CG and C1 on the right), each ringed by dummy units, with the switches and the
+chopped OTA in rows between them. Matched devices are interdigitated, and each channel is mirrored about
+quiet nets so that both halves of the differential circuit see the same neighbours. The script checks the
+unit counts and centroids and stops on an error.
 
-| Cluster | Units (with ring) | Array (um) | Pitch (um) |
-|---|---|---|---|
-| CIN, C2, CF | 200 and 73 dummies, 13 x 21 | 358.4 x 293.6 | 17.1 x 23.1 |
-| CG, C1 | 102 and 51 dummies, 9 x 17 | 290.0 x 190.0 | 17.1 x 21.7 |
+| Target | What it makes |
+|---|---|
+| `make gds` | `build/gds/hpf.gds` |
+| `make drc` | the kit's KLayout deck on one thread, without the chip-level density rules |
+| `make extract` | `build/extracted/hpf_merged.spice`: Magic's capacitance-only extraction, with parallel fingers merged back into one device by `scripts/merge_fingers.py` |
+| `make lvs_cells` | `build/lvs/`: the HPF's cells without their wire estimates, which LVS compares |
 
-Bottom plates are tapped down to Metal4 tracks under each row and top plates up to Metal5 tracks in the
-channel above it. Every net ends on a Metal3 bus at the cluster's inner edge, with its pin at the bus's
-lower end, named as in `cells/hpf.spice`. The summing nodes and vssa have a pin in each cluster, to be
-joined by the OTA's wiring. The kit's deck (main and extra rules) finds no error. Its global density rules,
-which a block cannot meet before chip fill, are not part of `make drc`.
+`signoff/hpf.toml` signs off the drawn stage: DRC, LVS, extraction and the locked row hp_corner on the
+extracted netlist, from its own step bench `benches/hpf_drawn.sp` (the drawn HPF alone, fed and loaded as
+in the front end). The front end's benches in `signoff/tacvel.toml` still simulate the schematic HPF with
+its wire estimates (extracted_chain in `signoff/pending`). A planted fault, one fold swap switch's gate
+drawn on the wrong clock track (`tests/faults/fold_gate_track.patch`), must fail LVS.
 
-![HPF capacitor clusters](doc/hpf_layout.png)
+![HPF layout](doc/hpf_layout.png)
 
 ## CPU time
 

@@ -131,21 +131,24 @@ cause.
 Branch nodes on junctions alone as an OTA wakes
 -----------------------------------------------
 The startup stop at typ, the two hpstep mismatch samples at typ that stopped in reset (seeds 4 and 6), and
-every hpstep or chain run with a maximum step above the bench's own all stop within a few cycles of an OTA's
-enable, while its bias node slews and its branches leave a collapsed state. The same wrapper around the
-PSP model, reporting each device whose residual turned non-finite and the terminal voltages of every
-device that saw more than 3 V, showed the first divergent Newton iterate of hpstep's seed 4 (scratch copy
-of the mismatch deck at typ): the HPF OTA's sink_a and lower_p nodes at 56 V, its outputs at 7.6 V, and the
-LPF OTA's sinks at 77 V, one iterate before the model returned NaN. Those nodes sit between a current
-source and a cascode or swap switch, with 0.1 fF of junction on them: when the cascode cuts off, nothing
-but the off devices holds them, so one linear solve can throw them anywhere. Each OTA's tail, folding,
-cascode-source and sink nodes now carry a 5 fF wiring estimate, as the switched plates do. With it the
-startup bench at typ settles in 4 cycles (`signoff sim` of startup at typ) and seeds 4 and 6 run through;
-seeds 5 and 8 now stop instead, at 0.81 ms and 0.42 ms (`signoff sim` of hpstep at typ with 8 samples),
-and a 5 us or 20 us maximum step in hpstep, or 2 us in the chain, still stops at an OTA's wake (scratch
-copies at typ; the chain at cycle 30, when en_hpf rises). The extracted layout will give these nodes their
-real capacitance, but the fault is the models' lack of Newton limiting: a design that keeps every node
-defined through the wake, or a gentler enable, is still to be found.
+every hpstep or chain run with a longer maximum step than the bench's own stop within a few cycles of an
+OTA's enable, while its bias node slews and its branches leave a collapsed state. The same wrapper around
+the PSP model, reporting each device whose residual turned non-finite and the terminal voltages of every
+device that saw more than 3 V, showed the first divergent Newton iterate of hpstep's seed 4 (scratch copy of
+the mismatch deck at typ): the HPF OTA's sink_a and lower_p nodes at 56 V, its outputs at 7.6 V, and the LPF
+OTA's sinks at 77 V, one iterate before the model returned NaN. Those nodes sit between a current source and
+a cascode or swap switch, with only junction and overlap capacitance on them: when the cascode cuts off,
+nothing but the off devices holds them, so one linear solve can throw them anywhere. Each OTA's tail,
+folding, cascode-source and sink nodes now carry a 5 fF wiring estimate, as the switched plates do. With it
+the startup bench at typ settles in 4 cycles (`signoff sim` of startup at typ) and seeds 4 and 6 run
+through; seeds 5 and 8 now stop instead, at 0.81 ms and 0.42 ms (`signoff sim` of hpstep at typ with 8
+samples), and a 4 us, 5 us or 20 us maximum step in hpstep still stops at an OTA's wake (scratch copies at
+typ). The chain with d_cosim's truncation tolerance raised back to 7 (`set xtrtol=7`) stopped at cycle 415
+at typ (before the S/H OTA had its estimates) and 23.5 at slow_cold with a 1 us step, and at cycle 30, as
+en_hpf rises, at typ and slow_cold with 2 us (`signoff sim` of the chain), so the chain keeps the tolerance
+of 1 and the 1 us step. The extracted layout will give these nodes their real capacitance, but the fault is
+the models' lack of Newton limiting: a design that keeps every node defined through the wake, or a gentler
+enable, is still to be found.
 
 Clock generator CPU time
 ------------------------

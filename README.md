@@ -79,8 +79,9 @@ listed in `signoff/pending`.
 | supply_current | chain.idd_na (nA), before the chopper | 280.8 | (273.5) | (362.4) | at most 400 at typ |
 | powerdown_current (stretch) | chain.ipd_na (nA), before the chopper | 0.13 | 0.02 | 3.98 | at most 20 |
 | hp_corner | hpstep.fc_hz (Hz) | 0.1627 | 0.1607 | 0.1693 | 0.135 to 0.183 |
-| hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.1626 to 0.1629 in six; two stopped (missed) | | | 0.135 to 0.183 |
-| hpf_offset | hpstep.offset_mv, 3 sigma of 8 seeds (mV) | -3.3 to +1.8 in six seeds; two stopped (missed) | | about 29 at 3 sigma (-19.3 to +3.5, missed) | at most 20 |
+| hp_corner of the drawn HPF (signoff/hpf.toml) | hpstep.fc_hz (Hz), extracted | 0.1593 | 0.1560 | 0.1687 | 0.135 to 0.183 |
+| hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.16255 to 0.16289 in six; seeds 5 and 8 stopped (missed) | | | 0.135 to 0.183 |
+| hpf_offset | hpstep.offset_mv, 3 sigma of 8 seeds (mV) | -7.3 to +1.8 in six seeds; two stopped (missed) | | about 29 at 3 sigma (-19.3 to +3.5, missed) | at most 20 |
 | noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | 140.1 and 149.3 | | | at most 150 |
 | sh_stability | loops.sh_pm_deg | 87.0 | 86.8 | 87.4 | at least 60 |
 | hpf_stability | loops.hpf_pm_deg | 83.3 | 84.2 | 82.2 | at least 60 |
@@ -88,15 +89,18 @@ listed in `signoff/pending`.
 | lpf_stability | loops.lpf_pm_deg | 86.8 | 86.8 | 87.0 | at least 60 |
 | lpf_cm_stability | loops.lpf_cm_pm_deg | 86.2 | 86.1 | 84.9 | at least 45 |
 | hpf_loaded_gain | hpfgain.hpf_loaded_gain_db (dB) | 86.7 | 90.6 | 73.1 | at least 68 |
-| startup | startup.cm_settle_cycles | stops at 1.72 ms (CI run of commit 694384f, missed) | 4 | 6 | at most 10 |
+| startup | startup.cm_settle_cycles | 4 | 4 | 6 | at most 10 |
 | switch_off_conductance | switchleak.goff_ps (pS) | | | 0.0011 | at most 0.15 |
 | switch_leak_difference | switchleak.leak_difference_pa, 3 sigma of 8 seeds (pA) | | | 0.130 | at most 0.2 |
 | clock_nonoverlap | clockgen.nonoverlap_us (us) | 0.81 | | | at least 0.5 |
 | clock_early_lead | clockgen.early_lead_us (us) | 0.47 | | | at least 0.3 |
 | chop_gap, chop_after_ph2, chop_before_ph1e | clockgen (us) | 0.029, 0.030, 0.739 | | | at least 0.01, 0.01, 0.2 |
 
-The hp_corner_mismatch and hpf_offset figures come from the CI run of commit 694384f (same cells), read from
-its run folders before that run had ended.
+The hp_corner_mismatch and hpf_offset figures at typ, and the startup figures, come from `signoff sim` of
+hpstep (8 samples) and startup at each corner on the cells of commit 31ec36d, which gave each OTA's branch
+nodes a 5 fF wire estimate (doc/failures.rst); hp_corner at typ read the same 0.1627 Hz there. The hpf_offset
+figures at fast_hot come from the CI run of commit 694384f, before those estimates. The drawn HPF's figures
+come from `signoff run signoff/hpf.toml` on the commit that merged the layout (extracted, capacitance only).
 
 The switch leakage bench counts the DC current, gate current included, into each HPF summing node, CF's
 floating plate and the S/H hold and output nodes, with each device one instance stepped through the clock and
@@ -206,8 +210,12 @@ beside them on the 8 cores):
 | clock generator alone before the chopper | 0.54 | 0.57 | 0.51 | 0.15 | CI run of commit 6d2a10f |
 | clock generator alone with its divide-by-two | 1.00 | | | 0.15 | `signoff sim` of clockgen on commit d32e90c |
 | startup (bias and the three stages, two 25-cycle runs) | 0.72 | | | none set | `make sim BENCH=startup` at typ on the commit that added this row, schematic |
+| drawn HPF step bench (extracted, signoff/hpf.toml) | 0.67 | 0.66 | 0.68 | 0.4 | `signoff run signoff/hpf.toml` on the commit that merged the layout |
 
-The chain, hpstep and clock generator figures are over budget (cpu_budget in `signoff/pending`). The chain
+The chain, hpstep and clock generator figures are over budget (cpu_budget in `signoff/pending`). Runs with
+fewer time points all stopped at an OTA's wake or later (scratch copies at typ, doc/failures.rst): the chain
+with d_cosim's truncation tolerance raised back to 7 (at cycle 415 at typ, 23.5 at slow_cold), and with a
+2 us maximum step as well (cycle 30), and hpstep with a 4 us or 5 us maximum step. The chain
 needs a 1 us maximum step and d_cosim's truncation tolerance of 1 to get through the OTAs' wake
 (doc/failures.rst), and the two runs side by side took about 58 minutes of wall time a corner in the CI run
 of commit 6d2a10f (CI wall time 3633 s).

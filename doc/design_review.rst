@@ -108,8 +108,9 @@ means that the fix is planned but not built, and the row that covers it stays in
      - The HPF OTA's offset, times CG/C1 and the LPF's 10, fills the output swing under mismatch.
      - serious
      - HPF OTA chopped at fclk/2 (cells/ota_hpf.spice), the state from the clock generator's
-       divide-by-two. Open: two of eight mismatch seeds at typ stop in reset, so the row has no 3 sigma
-       figure; the six that run read -3.2 to +1.8 mV (signoff sim on commit f7af346, schematic).
+       divide-by-two. Open: two of eight mismatch seeds at typ stop as the OTAs wake, so the row has no
+       3 sigma figure; the six that run read -7.3 to +1.8 mV (signoff sim on commit 31ec36d, schematic);
+       fast_hot reads about 29 mV at 3 sigma (CI run of commit 694384f).
      - hpf_offset row (hpstep offset_mv, typ and fast_hot, 8 seeds)
    * - 12
      - The noise estimate multiplied the flicker term twice and missed the ph1 white sample, the S/H

@@ -159,3 +159,16 @@ every clock row met, but not below: about 600 time points a cycle remain, 130 of
 ramp sets off eight gate stages in turn. Four variants with fewer stages or weak feedback on the ramps
 stopped at a ramp crossing after 20 to 47 cycles, when a 100 to 250 ns step landed on it. A stage in which
 nothing has to flip within one step is still to be found; the branch is not merged.
+
+Drawn HPF offset from unequal coupling
+--------------------------------------
+The first complete drawing of the HPF stage (layout/hpf.tcl) passes DRC and LVS and meets hp_corner
+extracted, but its step bench reads +74.9 mV of output offset at typ without mismatch (offset_mv of
+benches/hpf_drawn.sp, `signoff run signoff/hpf.toml`). With the extracted coupling capacitances left out,
+capacitance to the supplies kept, it reads 0.5 mV, so the offset is charge coupled unequally onto the two
+summing nodes: sum to b2 20.4 against 4.8 fF, sum to g1 13.4 against 0.5 fF, and pairs of a few fF between
+the plates of C1, CG and CF and their buses. Mirroring each channel and swapping the p/n tracks on
+alternate capacitor rows balanced C2's clock coupling to 0.1 fF and the summing nodes' capacitance to vssa
+(537 and 493 fF, from 329 and 680), but not these. Open: the arrays' buses are still to be drawn in
+mirrored pairs.
+

@@ -81,7 +81,7 @@ listed in `signoff/pending`.
 | hp_corner | hpstep.fc_hz (Hz) | 0.1627 | 0.1607 | 0.1693 | 0.135 to 0.183 |
 | hp_corner of the drawn HPF (signoff/hpf.toml) | hpstep.fc_hz (Hz), extracted | 0.1593 | 0.1560 | 0.1687 | 0.135 to 0.183 |
 | hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.16255 to 0.16289 in six; seeds 5 and 8 stopped (missed) | | | 0.135 to 0.183 |
-| hpf_offset | hpstep.offset_mv, 3 sigma of 8 seeds (mV) | -7.3 to +1.8 in six seeds; two stopped (missed) | | about 29 at 3 sigma (-19.3 to +3.5, missed) | at most 20 |
+| hpf_offset | hpstep.offset_mv, 3 sigma of 8 seeds (mV) | -7.3 to +1.8 in six seeds; two stopped (missed) | | about 29 at 3 sigma (-19.5 to +3.5, CI run of commit 6386827, missed) | at most 20 |
 | noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | 140.1 and 149.3 | | | at most 150 |
 | sh_stability | loops.sh_pm_deg | 87.0 | 86.8 | 87.4 | at least 60 |
 | hpf_stability | loops.hpf_pm_deg | 83.3 | 84.2 | 82.2 | at least 60 |
@@ -99,7 +99,7 @@ listed in `signoff/pending`.
 The hp_corner_mismatch and hpf_offset figures at typ, and the startup figures, come from `signoff sim` of
 hpstep (8 samples) and startup at each corner on the cells of commit 31ec36d, which gave each OTA's branch
 nodes a 5 fF wire estimate (doc/failures.rst); hp_corner at typ read the same 0.1627 Hz there. The hpf_offset
-figures at fast_hot come from the CI run of commit 694384f, before those estimates. The drawn HPF's figures
+figures at fast_hot come from the CI run of commit 6386827. The drawn HPF's figures
 come from `signoff run signoff/hpf.toml` on the commit that merged the layout (extracted, capacitance only).
 
 The switch leakage bench counts the DC current, gate current included, into each HPF summing node, CF's

@@ -118,18 +118,6 @@ Cwire_refresh_bottom refresh_bottom vssa 5f
 * The gates float in the chopper's gap; their wiring counts in the gate-side capacitance.
 Cwire_gate_a gate_a vssa 5f
 Cwire_gate_b gate_b vssa 5f
-* The branch nodes between the swaps and the current sources hang on junctions of 0.1 fF when a
-* cascode cuts off as the OTA wakes; with no wiring on them a Newton step put 56 V on sink_a and the
-* run stopped (doc/failures.rst).
-Cwire_tail tail vssa 5f
-Cwire_fold_a fold_a vssa 5f
-Cwire_fold_b fold_b vssa 5f
-Cwire_upper_p upper_p vssa 5f
-Cwire_upper_n upper_n vssa 5f
-Cwire_lower_p lower_p vssa 5f
-Cwire_lower_n lower_n vssa 5f
-Cwire_sink_a sink_a vssa 5f
-Cwire_sink_b sink_b vssa 5f
 
 * hold the outputs at vcm while disabled
 * With the clocks running and the OTA off, the capacitor network would pump floating plates past the

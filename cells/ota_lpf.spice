@@ -54,13 +54,6 @@ XSshare_bottom refresh_bottom ph2 cmfb vssa sg13_lv_nmos w=0.15u l=0.13u $ minim
 Cwire_refresh_top_p refresh_top_p vssa 5f
 Cwire_refresh_top_n refresh_top_n vssa 5f
 Cwire_refresh_bottom refresh_bottom vssa 5f
-* estimate branch wire loads
-* Same hazard as in the HPF OTA: a Newton step put 77 V on the sinks as the OTA woke.
-Cwire_tail tail vssa 5f
-Cwire_fold_p fold_p vssa 5f
-Cwire_fold_n fold_n vssa 5f
-Cwire_sink_p sink_p vssa 5f
-Cwire_sink_n sink_n vssa 5f
 
 * hold the outputs at vcm while disabled
 * With the clocks running and the OTA off, the capacitor network would pump floating plates past the

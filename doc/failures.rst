@@ -139,7 +139,7 @@ the mismatch deck at typ): the HPF OTA's sink_a and lower_p nodes at 56 V, its o
 OTA's sinks at 77 V, one iterate before the model returned NaN. Those nodes sit between a current source and
 a cascode or swap switch, with only junction and overlap capacitance on them: when the cascode cuts off,
 nothing but the off devices holds them, so one linear solve can throw them anywhere. Each OTA's tail,
-folding, cascode-source and sink nodes now carry a 5 fF wiring estimate, as the switched plates do. With it
+folding, cascode-source and sink nodes were given a 5 fF wiring estimate, as the switched plates do. With it
 the startup bench at typ settles in 4 cycles (`signoff sim` of startup at typ) and seeds 4 and 6 run
 through; seeds 5 and 8 now stop instead, at 0.81 ms and 0.42 ms (`signoff sim` of hpstep at typ with 8
 samples), and a 4 us, 5 us or 20 us maximum step in hpstep still stops at an OTA's wake (scratch copies at
@@ -148,7 +148,10 @@ at typ (before the S/H OTA had its estimates) and 23.5 at slow_cold with a 1 us 
 en_hpf rises, at typ and slow_cold with 2 us (`signoff sim` of the chain), so the chain keeps the tolerance
 of 1 and the 1 us step. The extracted layout will give these nodes their real capacitance, but the fault is
 the models' lack of Newton limiting: a design that keeps every node defined through the wake, or a gentler
-enable, is still to be found.
+enable, is still to be found. In the CI run of commit 6386827 the same estimates cost the noise bench's
+loops deck its DC operating point at typ and 70 C (with either the HPF's or the LPF's estimates taken out it
+converged, scratch copies), so they were taken out again, and the startup and mismatch stops stand as
+before.
 
 Clock generator CPU time
 ------------------------

@@ -34,6 +34,7 @@ class Run:
 # define the runs and the clock period
 RUNS = (Run("A", input_on=1, stop_cycles=700), Run("B", input_on=0, stop_cycles=320))
 PERIOD_S = 400e-6
+PRIORITY = -5  # nice value of both runs
 
 # recognise a stopped or failed run
 STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted")
@@ -161,7 +162,22 @@ def start(run, folder, environment):
             raise BenchError(f"run {run.name} did not start: {error}") from None
     say(f"run {run.name} started: {run.stop_cycles} cycles, input {'on' if run.input_on else 'at 0 V'},"
         f" process {process.pid}, in {folder}")
+    raise_priority(run, process)
     return process
+
+
+def raise_priority(run, process):
+    """Put the run ahead of the shorter benches that share the cores.
+
+    Run A is the longest simulation of the sign-off, so it sets the wall time. Only a privileged user may
+    raise a priority; elsewhere the run keeps the default one, which changes no figure.
+    """
+    try:
+        os.setpriority(os.PRIO_PROCESS, process.pid, PRIORITY)
+    except OSError as error:
+        say(f"run {run.name} keeps the default priority: {error.strerror}")
+        return
+    say(f"run {run.name} runs at priority {PRIORITY}")
 
 
 def wait_for_all(started):

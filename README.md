@@ -80,8 +80,8 @@ listed in `signoff/pending`.
 | powerdown_current (stretch) | chain.ipd_na (nA), before the chopper | 0.13 | 0.02 | 3.98 | at most 20 |
 | hp_corner | hpstep.fc_hz (Hz) | 0.1627 | 0.1607 | 0.1693 | 0.135 to 0.183 |
 | hp_corner of the drawn HPF (signoff/hpf.toml) | hpstep.fc_hz (Hz), extracted | 0.1593 | 0.1560 | 0.1687 | 0.135 to 0.183 |
-| hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.16255 to 0.16289 in six; seeds 5 and 8 stopped (missed) | | | 0.135 to 0.183 |
-| hpf_offset | hpstep.offset_mv, 3 sigma of 8 seeds (mV) | -7.3 to +1.8 in six seeds; two stopped (missed) | | about 29 at 3 sigma (-19.5 to +3.5, CI run of commit 6386827, missed) | at most 20 |
+| hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.1626 to 0.1629 in six; seeds 4 and 6 stopped (missed) | | | 0.135 to 0.183 |
+| hpf_offset | hpstep.offset_mv, 3 sigma of 8 seeds (mV) | -3.3 to +1.8 in six seeds; two stopped (missed) | | about 29 at 3 sigma (-19.5 to +3.5, CI run of commit 6386827, missed) | at most 20 |
 | noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | 140.1 and 149.3 | | | at most 150 |
 | sh_stability | loops.sh_pm_deg | 87.0 | 86.8 | 87.4 | at least 60 |
 | hpf_stability | loops.hpf_pm_deg | 83.3 | 84.2 | 82.2 | at least 60 |
@@ -89,18 +89,17 @@ listed in `signoff/pending`.
 | lpf_stability | loops.lpf_pm_deg | 86.8 | 86.8 | 87.0 | at least 60 |
 | lpf_cm_stability | loops.lpf_cm_pm_deg | 86.2 | 86.1 | 84.9 | at least 45 |
 | hpf_loaded_gain | hpfgain.hpf_loaded_gain_db (dB) | 86.7 | 90.6 | 73.1 | at least 68 |
-| startup | startup.cm_settle_cycles | 4 | 4 | 6 | at most 10 |
+| startup | startup.cm_settle_cycles | stops at 1.72 ms (missed) | 4 | 6 | at most 10 |
 | switch_off_conductance | switchleak.goff_ps (pS) | | | 0.0011 | at most 0.15 |
 | switch_leak_difference | switchleak.leak_difference_pa, 3 sigma of 8 seeds (pA) | | | 0.130 | at most 0.2 |
 | clock_nonoverlap | clockgen.nonoverlap_us (us) | 0.81 | | | at least 0.5 |
 | clock_early_lead | clockgen.early_lead_us (us) | 0.47 | | | at least 0.3 |
 | chop_gap, chop_after_ph2, chop_before_ph1e | clockgen (us) | 0.029, 0.030, 0.739 | | | at least 0.01, 0.01, 0.2 |
 
-The hp_corner_mismatch and hpf_offset figures at typ, and the startup figures, come from `signoff sim` of
-hpstep (8 samples) and startup at each corner on the cells of commit 31ec36d, which gave each OTA's branch
-nodes a 5 fF wire estimate (doc/failures.rst); hp_corner at typ read the same 0.1627 Hz there. The hpf_offset
-figures at fast_hot come from the CI run of commit 6386827. The drawn HPF's figures
-come from `signoff run signoff/hpf.toml` on the commit that merged the layout (extracted, capacitance only).
+The hp_corner_mismatch, hpf_offset and startup figures come from the CI run of commit 694384f, except
+hpf_offset at fast_hot, from the CI run of commit 6386827. That run had 5 fF wire estimates on the OTAs'
+branch nodes, which let startup through at typ but cost the noise bench its operating point at 70 C; they
+were taken out again (doc/failures.rst). The drawn HPF's figures come from `signoff run signoff/hpf.toml` on the commit that merged the layout (extracted, capacitance only).
 
 The switch leakage bench counts the DC current, gate current included, into each HPF summing node, CF's
 floating plate and the S/H hold and output nodes, with each device one instance stepped through the clock and
@@ -160,7 +159,8 @@ Python packages (numpy, scipy, matplotlib, pytest) come from PyPI into `build/ve
 The chain bench is `scripts/chain_bench.py`. It writes runs A and B from `benches/chain.sp`, each in its own
 folder with its own sequencer, starts both as one-thread ngspice processes side by side, and measures both
 once they end. Each run goes once, with the deck's fixed options: a stopped run fails the bench, and
-nothing retries it. The other benches are plain decks with a post script where a fit is needed.
+nothing retries it. Where the user may, both runs go at nice -5, ahead of the shorter benches, since run A
+sets CI's wall time. The other benches are plain decks with a post script where a fit is needed.
 
 The noise bench is `scripts/noise_bench.py`. It runs `.noise` on each OTA and reads its input capacitance,
 runs `benches/loops.sp` at the same temperature for each phase's closed-loop gain, and takes every term

@@ -63,21 +63,22 @@ the HPF is drawn, since layout capacitance across CF lowers the 20 Hz gain while
 
 ## Results
 
-Two sets of figures, all on the schematic. The chain rows come from the CI run of commit 6d2a10f (`.ci/run`
-in a fresh clone with an empty HOME, verdict SIGNOFF OPEN), before the HPF OTA was chopped; the CI run of the
-commit that lands this table repeats them with the chopper. Every other row comes from `signoff sim` of its
-bench on the cells of commit f7af346, with the chopper running. Rows not met, and parts not built, are
-listed in `signoff/pending`.
+Two sets of figures, all on the schematic except the drawn HPF's. The chain rows come from the CI run of
+commit 6386827 (`.ci/run` in a fresh clone with an empty HOME; its verdict was SIGNOFF FAIL on the noise row,
+see below), with the chopper running and with the OTAs' branch wire estimates that were taken out after it;
+the chain figures before the chopper (CI run of commit 6d2a10f) differed by at most 0.03 dB in gain. Every
+other row comes from `signoff sim` of its bench on the cells of commit f7af346, with the chopper running. Rows
+not met, and parts not built, are listed in `signoff/pending`.
 
 | Row | Figure | typ | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| main_typ, main | chain.gain_50hz_db (dB), before the chopper | 19.68 | 19.69 | 19.58 | 19 to 21 |
-| gain_20hz | chain.gain_20hz_db (dB), before the chopper | 19.89 | 19.90 | 19.79 | 19.5 to 20.5 |
-| lp_200hz | chain.droop_200hz_db (dB), before the chopper | -2.844 | -2.844 | -2.836 | -4 to -2 |
-| thd | chain.thd_dbc (dBc), before the chopper | -75.5 | -75.9 | -74.5 | at most -40 |
-| settle | chain.settle_cycles, before the chopper | 0 | 0 | 0 | at most 250 |
-| supply_current | chain.idd_na (nA), before the chopper | 280.8 | (273.5) | (362.4) | at most 400 at typ |
-| powerdown_current (stretch) | chain.ipd_na (nA), before the chopper | 0.13 | 0.02 | 3.98 | at most 20 |
+| main_typ, main | chain.gain_50hz_db (dB) | 19.70 | 19.71 | 19.61 | 19 to 21 |
+| gain_20hz | chain.gain_20hz_db (dB) | 19.91 | 19.92 | 19.82 | 19.5 to 20.5 |
+| lp_200hz | chain.droop_200hz_db (dB) | -2.827 | -2.825 | -2.817 | -4 to -2 |
+| thd | chain.thd_dbc (dBc) | -75.7 | -76.0 | -74.7 | at most -40 |
+| settle | chain.settle_cycles | 0 | 0 | 0 | at most 250 |
+| supply_current | chain.idd_na (nA) | 299.4 | | (401.7) | at most 400 at typ |
+| powerdown_current (stretch) | chain.ipd_na (nA) | | | 3.98 | at most 20 |
 | hp_corner | hpstep.fc_hz (Hz) | 0.1627 | 0.1607 | 0.1693 | 0.135 to 0.183 |
 | hp_corner of the drawn HPF (signoff/hpf.toml) | hpstep.fc_hz (Hz), extracted | 0.1593 | 0.1560 | 0.1687 | 0.135 to 0.183 |
 | hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.1626 to 0.1629 in six; seeds 4 and 6 stopped (missed) | | | 0.135 to 0.183 |
@@ -209,7 +210,7 @@ beside them on the 8 cores):
 |---|---|---|---|---|---|
 | chain, run A (700 cycles) | 4.47 | 4.65 | 4.25 | 1.2 a copy | CI run of commit 6d2a10f |
 | chain, run B (320 cycles) | 4.33 | 4.49 | 4.14 | 1.2 a copy | CI run of commit 6d2a10f |
-| chain with the chopper, run A / run B | B 7.1 (A timed out) | B 7.4 (A timed out) | 6.4 / 6.7 | 1.2 a copy | CI run of commit 694384f, schematic |
+| chain with the chopper, run A / run B | 7.54 / 7.45 | 7.90 / 7.84 | 7.05 / 7.09 | 1.2 a copy | CI run of commit 6386827, schematic (14 processes on 8 cores) |
 | hpstep (HPF and LPF stages, bias) before the chopper | 0.51 | 0.49 | 0.52 | 0.4 | CI run of commit 6d2a10f |
 | hpstep with the chopper running | 0.70 | | 0.84 | 0.4 | `signoff sim` of hpstep on commit f7af346 |
 | clock generator alone before the chopper | 0.54 | 0.57 | 0.51 | 0.15 | CI run of commit 6d2a10f |

@@ -36,6 +36,12 @@ XMnominal_2 nominal_1 nominal nominal_2 vssa sg13_lv_nmos w=0.6u l=20u ng=4 $ to
 XMnominal_3 nominal_2 nominal nominal_3 vssa sg13_lv_nmos w=0.6u l=20u ng=4 $ same
 XMnominal_4 nominal_3 nominal foot vssa sg13_lv_nmos w=0.6u l=20u ng=4 $ same
 
+* hold the nominal voltage against the refresh charge
+* In ph1 the refresh plates return the output's common-mode error to this node. On its own gate load that
+* charge lifted it by 40 to 60 mV at a wake, the tail tripled, the folding nodes emptied and the transient
+* stopped (doc/failures.rst, "Refresh charge on the nominal node").
+XCdecouple nominal vssa cap_cmim w=7.957u l=174.683u $ 2.1 pF in six 350 fF units, drawn as a row of them
+
 * invert the chopper state
 * hv devices: they switch once a cycle, and hv off-leakage is near 0.3 pA/um.
 XMinvert_chop_p chop_inverted chop vdda vdda sg13_hv_pmos w=0.3u l=0.4u $ minimum size

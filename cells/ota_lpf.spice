@@ -9,6 +9,12 @@ XMbias_source bias_cascode_n ib vdda vdda sg13_lv_pmos w=0.5u l=40u $ 5 nA; dens
 XMcascode_replica bias_cascode_n bias_cascode_n nominal vssa sg13_lv_nmos w=2.7u l=4u $ denser than the cascode: lifts the sink drain above the nominal voltage
 XMnominal nominal nominal foot vssa sg13_lv_nmos w=0.15u l=20u $ one unit of the tail and sinks
 
+* hold the nominal voltage against the refresh charge
+* In ph1 the refresh plates return the output's common-mode error to this node. On its own gate load that
+* charge lifted it by 40 to 60 mV at a wake, the tail tripled, the folding nodes emptied and the transient
+* stopped (doc/failures.rst, "Refresh charge on the nominal node").
+XCdecouple nominal vssa cap_cmim w=36.5u l=36.5u $ 2 pF: a 60 fC kick moves it under 25 mV
+
 * steer the tail current under common-mode control
 XMtail tail cmfb foot vssa sg13_lv_nmos w=1.05u l=20u ng=7 $ 35 nA in 7 units at the nominal voltage
 XMinp fold_n inp tail vssa sg13_lv_nmos w=10u l=5u $ weak inversion; small gate for the ph1 feedback factor

@@ -8,6 +8,12 @@ XMib ib ib vdda vdda sg13_lv_pmos w=0.5u l=40u $ 5 nA ib; one finger of the fold
 XMnominal_source nominal ib vdda vdda sg13_lv_pmos w=0.5u l=80u $ 2.5 nA; dense enough to keep the diode near saturation at fast_hot
 XMnominal nominal nominal foot vssa sg13_lv_nmos w=0.15u l=20u $ one unit of the tail and sinks
 
+* hold the nominal voltage against the refresh charge
+* In ph1 the refresh plates return the output's common-mode error to this node. On its own gate load that
+* charge lifted it by 40 to 60 mV at a wake, the tail tripled, the folding nodes emptied and the transient
+* stopped (doc/failures.rst, "Refresh charge on the nominal node").
+XCdecouple nominal vssa cap_cmim w=36.5u l=36.5u $ 2 pF: a 60 fC kick moves it under 25 mV
+
 * steer the tail current under common-mode control
 * A plain pair cannot work here: long lv NMOS thresholds near 0.1 V would leave it
 * 0.1 V of drain-source voltage with its output at its input level, hence the fold.

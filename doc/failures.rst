@@ -153,6 +153,23 @@ loops deck its DC operating point at typ and 70 C (with either the HPF's or the 
 converged, scratch copies), so they were taken out again, and the startup and mismatch stops stand as
 before.
 
+Refresh charge on the nominal node
+----------------------------------
+The cause of the stops in the entry above. Every OTA's switched CMFB samples its refresh plates between
+vcm and the nominal diode node in ph1. While an output's common mode is still away from vcm, as in the
+first cycles after a wake, each ph1 edge returns that error as charge into the nominal node: 700 fF times
+the 90 mV between the HPF's output common mode and vcm is about 60 fC. On the gate load alone it lifted the
+HPF OTA's nominal node by 40 mV and the LPF OTA's by 60 mV at 0.801 ms in hpstep's seed 4 at typ (scratch
+copy of the mismatch deck, every OTA node written). The tail current roughly tripled, the folding nodes
+fell from 1.04 V to under 0.1 V, the cascodes and swap switches cut off, and 13 us later the transient
+stopped. Without the LPF, or with the chopper held in one state, the same deck ran through. Each OTA now
+holds its nominal node with 2 pF of MIM capacitance to vssa (six units in a row of the HPF drawing), so
+the same charge moves it under 25 mV. With it seeds 4 and 6 run through, and the startup bench settles
+at every corner (`signoff sim` of hpstep at typ and fast_hot with 8 samples, and of startup, on branch
+issue6-decouple). A longer maximum step still stops: hpstep with 4 us (seed 6) or 10 us (seed 4) at
+0.16 ms, in the first cycle after the operating point, and the chain with d_cosim's tolerance at 7 at
+3.3 us (scratch copies), so the benches keep their steps.
+
 Clock generator CPU time
 ------------------------
 The clock generator with the chopper's divide-by-two takes about 1.0 CPU s a cycle alone at typ

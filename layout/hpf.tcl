@@ -402,6 +402,14 @@ set rows {
         {Crefresh_n cap refresh_top_n refresh_bottom}
         {Csense_n cap cmfb outn}
     }
+    {c vssa
+        {Cdecouple cap nominal vssa}
+        {Cdecouple cap nominal vssa}
+        {Cdecouple cap nominal vssa}
+        {Cdecouple cap nominal vssa}
+        {Cdecouple cap nominal vssa}
+        {Cdecouple cap nominal vssa}
+    }
 }
 
 # give the spines their sides, from the arrays inwards

@@ -94,8 +94,9 @@ means that the fix is planned but not built, and the row that covers it stays in
        inverters inside one time step, and the OTAs' switched CMFB took part.
      - serious
      - Clock generator with RC ramps and long-channel logic whose edges take a few ns; every bench clock
-       listed edge by edge; chain from uic with a supply ramp, 1 us maximum step; no retry anywhere
-       (doc/failures.rst)
+       listed edge by edge; chain from uic with a supply ramp, 1 us maximum step; no retry anywhere;
+       2 pF on each OTA's nominal node, since the CMFB refresh charge at wake lifted it and starved the
+       folds (doc/failures.rst)
      - clockgen bench and its rows at every corner; chain at every corner
    * - 10
      - One copy of the front end costs about five times its CPU budget.
@@ -108,9 +109,9 @@ means that the fix is planned but not built, and the row that covers it stays in
      - The HPF OTA's offset, times CG/C1 and the LPF's 10, fills the output swing under mismatch.
      - serious
      - HPF OTA chopped at fclk/2 (cells/ota_hpf.spice), the state from the clock generator's
-       divide-by-two. Open: two of eight mismatch seeds at typ stop as the OTAs wake, so the row has no
-       3 sigma figure; the six that run read -7.3 to +1.8 mV (signoff sim on commit 31ec36d, schematic);
-       fast_hot reads about 29 mV at 3 sigma (CI run of commit 694384f).
+       divide-by-two; each OTA's nominal node held by 2 pF against the CMFB refresh charge at wake, which
+       had stopped two seeds at typ and added about 20 mV at fast_hot. 9.44 mV at 3 sigma at fast_hot
+       (signoff sim of hpstep on commit 5ef2a8a, schematic).
      - hpf_offset row (hpstep offset_mv, typ and fast_hot, 8 seeds)
    * - 12
      - The noise estimate multiplied the flicker term twice and missed the ph1 white sample, the S/H
@@ -132,7 +133,9 @@ means that the fix is planned but not built, and the row that covers it stays in
    * - 14
      - The corner depends on ph1 settling (+9.3% at 0.7 times the HPF bias).
      - serious
-     - Open: more ph1 settling margin within the supply row.
+     - Chopped OTA with a PMOS summing-node switch on C2 and the S/H-style feed: fc moves +1.95% at 0.7
+       times the HPF bias at typ (signoff sim of hpstep on the cells of commit 5ef2a8a), inside the
+       plan's 2% with almost no margin.
      - runs/hpstep_bias70.txt; hp_corner
    * - 15
      - The step bench drives CIN's lower plate in ph2, the product does not.

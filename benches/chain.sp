@@ -3,12 +3,16 @@
 .include benches/include/sequencer.inc
 
 * set the run
-* Run A: 20 mV DC, wake at cycle 20, 50 Hz tone in cycles 320..430, 20 Hz and 200 Hz tones in 430..700.
-* Run B: 0 V at the input (input_on=0), to cycle 320. scripts/chain_bench.py writes both from this deck,
-* which stands as run A, and runs them side by side.
+* Run A: 20 mV DC, wake at cycle 20, 50 Hz tone in cycles 320..430.
+* Run B: 0 V at the input (input_on=0), to cycle 320.
+* Run C: 20 mV DC, wake at cycle 20, 20 Hz and 200 Hz tones from cycle 180, after fast-settle, to 450.
+* scripts/chain_bench.py writes the three from this deck, which stands as run A, and runs them side by side.
 .param period=400u
 .param input_on=1
-.param stop_cycles=700
+.param tone_on=1
+.param pair_on=0
+.param pair_start=180
+.param stop_cycles=430
 .csparam stop_time={stop_cycles*period}
 
 * power up through meters, ramping every supply over 10 us
@@ -41,8 +45,9 @@ Rwake wake_source wake 1k
 
 * make the differential input
 Bsignal signal 0 v = input_on * (0.02
-+ + ((time >= 320*period) && (time < 430*period) ? 0.02*sin(2*pi*50*(time-320*period)) : 0)
-+ + ((time >= 430*period) ? 2.5m*sin(2*pi*20*(time-430*period)) + 2.5m*sin(2*pi*200*(time-430*period)) : 0))
++ + tone_on * ((time >= 320*period) && (time < 430*period) ? 0.02*sin(2*pi*50*(time-320*period)) : 0)
++ + pair_on * ((time >= pair_start*period) ? 2.5m*sin(2*pi*20*(time-pair_start*period))
++ + 2.5m*sin(2*pi*200*(time-pair_start*period)) : 0))
 Vcommon common 0 {vdd/2}
 Ein_p source_p common signal 0 0.5
 Ein_n source_n common signal 0 -0.5

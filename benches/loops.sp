@@ -219,6 +219,14 @@ Vi_lpfp ilpfp vcm dc 0 ac 0.5
 Vi_lpfn ilpfn vcm dc 0 ac -0.5
 Xlpfopen ilpfp ilpfn olpfp olpfn vcm high 0 ib_lpfopen en vdda_lpf vssa lpf_open cl=1.2p
 
+* start each OTA's nominal node near its level, about 0.17 V
+* The kit's PSP models have no Newton limiting. From the default start the operating point went to NaN
+* once the nominal nodes carried the kit's MIM decoupling capacitor (an ideal 2 pF converged).
+.nodeset v(xsh1.xota.nominal)=0.17 v(xhpf1.xota.nominal)=0.17 v(xhpf2.xota.nominal)=0.17 v(xlpf1.xota.nominal)=0.17
+.nodeset v(xlpf2.xota.nominal)=0.17 v(xsh2.xota.nominal)=0.17 v(xcmhpf1.xota.nominal)=0.17 v(xcmhpf2.xota.nominal)=0.17
+.nodeset v(xcmlpf1.xota.nominal)=0.17 v(xcmlpf2.xota.nominal)=0.17 v(xshopen.xota.nominal)=0.17 v(xhpfopen.xota.nominal)=0.17
+.nodeset v(xlpfopen.xota.nominal)=0.17
+
 .control
 
 * read each OTA's supply current

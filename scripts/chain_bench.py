@@ -20,6 +20,8 @@ class Run:
 
     name: str
     input_on: int
+    tone_on: int
+    pair_on: int
     stop_cycles: int
 
     @property
@@ -28,13 +30,17 @@ class Run:
 
     @property
     def parameters(self):
-        return {"input_on": self.input_on, "stop_cycles": self.stop_cycles}
+        return {"input_on": self.input_on, "tone_on": self.tone_on, "pair_on": self.pair_on,
+                "stop_cycles": self.stop_cycles}
 
 
 # define the runs and the clock period
-RUNS = (Run("A", input_on=1, stop_cycles=700), Run("B", input_on=0, stop_cycles=320))
+# The tones of the first cut's one long run go in two runs from wake, so no run is longer than 450 cycles.
+RUNS = (Run("A", input_on=1, tone_on=1, pair_on=0, stop_cycles=430),
+        Run("B", input_on=0, tone_on=0, pair_on=0, stop_cycles=320),
+        Run("C", input_on=1, tone_on=0, pair_on=1, stop_cycles=450))
 PERIOD_S = 400e-6
-PRIORITY = -5  # nice value of both runs
+PRIORITY = -5  # nice value of every run
 
 # recognise a stopped or failed run
 STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted")
@@ -125,7 +131,7 @@ def check_start_up_file(environment):
     """Fail unless ngspice will read a start-up file that sets one thread.
 
     ngspice reads .spiceinit from its working folder if there is one, else from $SPICE_USERINIT_DIR, where
-    signoff writes its own. The run folders hold none, so both runs take signoff's.
+    signoff writes its own. The run folders hold none, so every run takes signoff's.
     """
     folder = environment.get("SPICE_USERINIT_DIR")
     if not folder:
@@ -160,7 +166,9 @@ def start(run, folder, environment):
                                        stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
         except OSError as error:
             raise BenchError(f"run {run.name} did not start: {error}") from None
-    say(f"run {run.name} started: {run.stop_cycles} cycles, input {'on' if run.input_on else 'at 0 V'},"
+    stimulus = ("20 mV, 50 Hz tone" if run.tone_on else "20 mV, 20 Hz and 200 Hz tones" if run.pair_on
+                else "20 mV" if run.input_on else "0 V")
+    say(f"run {run.name} started: {run.stop_cycles} cycles, input {stimulus},"
         f" process {process.pid}, in {folder}")
     raise_priority(run, process)
     return process
@@ -169,7 +177,7 @@ def start(run, folder, environment):
 def raise_priority(run, process):
     """Put the run ahead of the shorter benches that share the cores.
 
-    Run A is the longest simulation of the sign-off, so it sets the wall time. Only a privileged user may
+    Runs A and C are the longest simulations of the sign-off, so they set the wall time. Only a privileged user may
     raise a priority; elsewhere the run keeps the default one, which changes no figure.
     """
     try:
@@ -227,7 +235,7 @@ def main():
             (folder / run.folder_name / "run.sp").write_text(compose(deck_text, header, netlist, run.parameters))
             say(f"wrote {run.folder_name}/run.sp")
 
-        # start both runs at once, each on one thread
+        # start every run at once, each on one thread
         for run in RUNS:
             started.append((run, folder / run.folder_name, start(run, folder / run.folder_name, environment),
                             time.monotonic()))
@@ -245,8 +253,8 @@ def main():
     for run in RUNS:
         print(f"cpu_{run.folder_name}_s_per_cycle = {cpu_seconds[run] / run.stop_cycles:.4g}", flush=True)
 
-    # measure both runs
-    say("measuring both runs")
+    # measure the runs
+    say("measuring the runs")
     result = subprocess.run([sys.executable, str(POST), str(folder)], capture_output=True, text=True)
     sys.stderr.write(result.stderr)
     sys.stdout.write(result.stdout)

@@ -25,17 +25,16 @@ SUPPLY_CYCLES = (280, 320)
 # define the tones, amplitudes differential at the input
 TONE_HZ = 50.0
 TONE_AMPLITUDE_V = 20e-3
-TONE_CYCLES = (330, 430)     # two periods of 50 Hz
+TONE_CYCLES = (330, 430)     # run A, two periods of 50 Hz
 HARMONICS = 10
 LOW_TONE_HZ = 20.0
 HIGH_TONE_HZ = 200.0
 PAIR_AMPLITUDE_V = 2.5e-3
-PAIR_CYCLES = (450, 700)     # 100 ms
+PAIR_CYCLES = (200, 450)     # run C, 100 ms from 20 cycles after the tones start
 
 # name the wave file of each run folder and its columns
 WAVE_FILE = "chain.txt"
-RUN_A_COLUMNS = ("outp", "outn", "idda", "iddd", "iiref")
-RUN_B_COLUMNS = ("outp", "outn")
+RUN_COLUMNS = {"a": ("outp", "outn", "idda", "iddd", "iiref"), "b": ("outp", "outn"), "c": ("outp", "outn")}
 
 
 def say(message):
@@ -47,22 +46,22 @@ def output_samples(run, first, stop):
     return cycle_samples(run, differential, first, stop, PERIOD_S, SAMPLE_DELAY_S)
 
 
-def settle_figures(run_a, run_b):
-    offset = output_samples(run_b, *OFFSET_CYCLES).mean()
-    samples = output_samples(run_a, WAKE_CYCLE, SETTLE_STOP_CYCLE)
+def settle_figures(runs):
+    offset = output_samples(runs["b"], *OFFSET_CYCLES).mean()
+    samples = output_samples(runs["a"], WAKE_CYCLE, SETTLE_STOP_CYCLE)
     say(f"offset of run B {offset * 1e3:.4g} mV")
     return {"settle_cycles": settle_cycle(samples, WAKE_CYCLE, offset, SETTLE_BAND_V) - WAKE_CYCLE}
 
 
-def tone_figures(run_a, run_b):
+def tone_figures(runs):
     times = sample_times(*TONE_CYCLES, PERIOD_S, SAMPLE_DELAY_S)
-    amplitudes = harmonic_amplitudes(times, output_samples(run_a, *TONE_CYCLES), TONE_HZ, HARMONICS)
+    amplitudes = harmonic_amplitudes(times, output_samples(runs["a"], *TONE_CYCLES), TONE_HZ, HARMONICS)
     return {"gain_50hz_db": gain_db(amplitudes[0], TONE_AMPLITUDE_V), "thd_dbc": thd_dbc(amplitudes)}
 
 
-def pair_figures(run_a, run_b):
+def pair_figures(runs):
     times = sample_times(*PAIR_CYCLES, PERIOD_S, SAMPLE_DELAY_S)
-    samples = output_samples(run_a, *PAIR_CYCLES)
+    samples = output_samples(runs["c"], *PAIR_CYCLES)
     (low, high), _, _, _ = tone_fit(times, samples, (LOW_TONE_HZ, HIGH_TONE_HZ))
     gain_low = gain_db(low, PAIR_AMPLITUDE_V)
     return {"gain_20hz_db": gain_low, "droop_200hz_db": gain_db(high, PAIR_AMPLITUDE_V) - gain_low}
@@ -75,11 +74,12 @@ ORDER = ("ipd_na", "settle_cycles", "idd_na", "gain_50hz_db", "thd_dbc", "gain_2
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        # read both runs
-        run_a = read_waves(folder / "a" / WAVE_FILE, RUN_A_COLUMNS)
-        say(f"read {run_a.source}, {run_a['time'].size} points to {run_a['time'][-1]:.4g} s")
-        run_b = read_waves(folder / "b" / WAVE_FILE, RUN_B_COLUMNS)
-        say(f"read {run_b.source}, {run_b['time'].size} points to {run_b['time'][-1]:.4g} s")
+        # read the runs
+        runs = {}
+        for name, columns in RUN_COLUMNS.items():
+            runs[name] = read_waves(folder / name / WAVE_FILE, columns)
+            say(f"read {runs[name].source}, {runs[name]['time'].size} points to {runs[name]['time'][-1]:.4g} s")
+        run_a = runs["a"]
 
         # average the supplies
         supply = run_a["idda"] + run_a["iddd"] + run_a["iiref"]
@@ -90,7 +90,7 @@ def main(argv):
         for label, fit in FITS:
             say(f"fitting the {label}")
             try:
-                figures.update(fit(run_a, run_b))
+                figures.update(fit(runs))
             except MeasureError as error:
                 say(f"no figure from the {label}: {error}")
     except WaveError as error:

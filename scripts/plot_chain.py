@@ -20,9 +20,10 @@ def main(argv):
         return 2
     folder, output = Path(argv[1]), Path(argv[2])
 
-    # read both runs
+    # read the runs
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=110)
-    for name, label in (("a/chain.txt", "run A: 20 mV DC, then tones"), ("b/chain.txt", "run B: 0 V")):
+    for name, label in (("a/chain.txt", "run A: 20 mV DC, then 50 Hz"), ("b/chain.txt", "run B: 0 V"),
+                        ("c/chain.txt", "run C: 20 mV DC, then 20 Hz and 200 Hz")):
         run = read_waves(folder / name, ("outp", "outn"))
         print(f"plot_chain: {name}, {run['time'].size} points", file=sys.stderr)
         axis.plot(run["time"] / PERIOD_S, (run["outp"] - run["outn"]) * 1e3, linewidth=0.6, label=label)

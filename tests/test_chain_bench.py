@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import chain_bench  # noqa: E402
 from test_posts import chain_case  # noqa: E402
 
-# A stand-in for ngspice: it tells run A from run B by the deck's input_on, logs its start and end, and,
-# as $FAKE_NGSPICE_A or $FAKE_NGSPICE_B says, runs through (burning 0.4 CPU seconds and copying the
+# A stand-in for ngspice: it tells runs A, B and C apart by the deck's input_on and pair_on, logs its start
+# and end, and, as $FAKE_NGSPICE_A, _B or _C says, runs through (burning 0.4 CPU seconds and copying the
 # prepared wave file), stops, prints an error or exits with code 3.
 FAKE_NGSPICE = '''#!{python}
 """Fake ngspice."""
@@ -28,7 +28,8 @@ def log(event):
         calls.write(json.dumps({{"run": run, "event": event, "folder": os.getcwd(), "time": time.time()}}) + "\\n")
 
 
-run = "b" if ".param input_on=0" in Path(sys.argv[-1]).read_text() else "a"
+deck = Path(sys.argv[-1]).read_text()
+run = "b" if ".param input_on=0" in deck else "c" if ".param pair_on=1" in deck else "a"
 log("start")
 mode = os.environ.get("FAKE_NGSPICE_" + run.upper(), "through")
 print("Circuit: * Tacvel chain bench", flush=True)
@@ -97,14 +98,14 @@ def test_compose_fails_without_clock(header):
         chain_bench.compose(deck, header, "cells.spice", {"input_on": 1, "stop_cycles": 700})
 
 
-def test_compose_both_runs_of_the_chain_deck(header):
-    """The chain deck composes for runs A and B, with the sequencer in place and the kit's cells by path."""
+def test_compose_every_run_of_the_chain_deck(header):
+    """The chain deck composes for runs A, B and C, with the sequencer in place and the kit's cells by path."""
     for run in chain_bench.RUNS:
         print(f"composing run {run.name} of benches/chain.sp")
         text = chain_bench.compose(chain_bench.DECK.read_text(), header, "cells.spice", run.parameters)
         lines = text.splitlines()
-        assert f".param input_on={run.input_on}" in lines
-        assert f".param stop_cycles={run.stop_cycles}" in lines
+        for name, value in run.parameters.items():
+            assert f".param {name}={value}" in lines
         assert any(line.startswith("Asequencer ") for line in lines)
         cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         assert f".include {cells}" in lines
@@ -165,27 +166,29 @@ def read_calls(path, event="start"):
         if path.exists() else []
 
 
-def test_both_runs_side_by_side_then_measure(bench):
-    """Both runs start at once in their own folders, and the post script measures both."""
-    print("running A and B through a fake ngspice")
+def test_runs_side_by_side_then_measure(bench):
+    """The three runs start at once in their own folders, and the post script measures them."""
+    print("running A, B and C through a fake ngspice")
     folder, environment, calls_path = bench
     result, figures = run_bench(environment)
     assert result.returncode == 0, result.stderr
     starts = {call["run"]: call for call in read_calls(calls_path)}
     ends = {call["run"]: call for call in read_calls(calls_path, "end")}
-    assert len(read_calls(calls_path)) == 2 and sorted(starts) == sorted(ends) == ["a", "b"]
-    assert starts["a"]["folder"] == str(folder / "a") and starts["b"]["folder"] == str(folder / "b")
-    assert starts["a"]["time"] < ends["b"]["time"] and starts["b"]["time"] < ends["a"]["time"]
-    for run in ("a", "b"):
+    assert len(read_calls(calls_path)) == 3 and sorted(starts) == sorted(ends) == ["a", "b", "c"]
+    for run in ("a", "b", "c"):
+        assert starts[run]["folder"] == str(folder / run)
+        assert all(starts[run]["time"] < ends[other]["time"] for other in ("a", "b", "c"))
+    for run in ("a", "b", "c"):
         assert "Circuit: * Tacvel chain bench" in (folder / run / "run.log").read_text()
         assert (folder / run / "run.sp").read_text().startswith("* Tacvel chain bench\n")
-    assert 0.4 <= figures["cpu_a_s_per_cycle"] * 700 < 2
+    assert 0.4 <= figures["cpu_a_s_per_cycle"] * 430 < 2
     assert 0.4 <= figures["cpu_b_s_per_cycle"] * 320 < 2
+    assert 0.4 <= figures["cpu_c_s_per_cycle"] * 450 < 2
     assert figures["gain_50hz_db"] == pytest.approx(20.0, abs=1e-3)
-    assert len(figures) == 9
+    assert len(figures) == 10
 
 
-@pytest.mark.parametrize("stopped, other", [("a", "b"), ("b", "a")])
+@pytest.mark.parametrize("stopped, other", [("a", "b"), ("b", "a"), ("c", "a")])
 def test_stopped_run_fails_without_second_attempt(bench, stopped, other):
     """A run that stops fails the bench, naming the run and the time, and nothing runs again."""
     print(f"stopping run {stopped.upper()}")
@@ -195,7 +198,7 @@ def test_stopped_run_fails_without_second_attempt(bench, stopped, other):
     assert f"run {stopped.upper()} stopped at 0.0123 s (cycle 30.8)" in result.stderr
     assert figures == {}
     runs = [call["run"] for call in read_calls(calls_path)]
-    assert runs.count(stopped) == 1 and len(runs) <= 2
+    assert runs.count(stopped) == 1 and len(runs) <= 3
     assert "chain_post" not in result.stderr
 
 

@@ -65,32 +65,30 @@ DROOP_DB = -2.9
 THIRD_DBC = -46.0
 
 
-def chain_case(folder, stop_a=700, settled=True):
-    """Runs A and B, in the run folders a and b, built from the script's own table, with known figures."""
+def chain_case(folder, stop_c=450, settled=True):
+    """Runs A, B and C, in the run folders a, b and c, built from the script's own table, with known figures."""
     wake = CHAIN.WAKE_CYCLE
-    cycles = np.arange(stop_a)
-    times = cycles * T + CHAIN.SAMPLE_DELAY_S
-    awake = cycles >= wake
 
-    # settle from 200 mV onto the offset, then add the tones
-    output = np.where(awake, OFFSET_V + 0.2 * np.exp(-(cycles - wake) / SETTLE_TAU), 0.35)
+    def settling(stop):
+        cycles = np.arange(stop)
+        return cycles, cycles * T + CHAIN.SAMPLE_DELAY_S, np.where(
+            cycles >= wake, OFFSET_V + 0.2 * np.exp(-(cycles - wake) / SETTLE_TAU), 0.35)
+
+    # run A: settle from 200 mV onto the offset, then add the 50 Hz tone
+    cycles, times, output = settling(430)
+    awake = cycles >= wake
     tone = (cycles >= 320) & (cycles < 430)
     fundamental = 10 * CHAIN.TONE_AMPLITUDE_V
     output += tone * (fundamental * np.sin(2 * np.pi * CHAIN.TONE_HZ * times + 0.5)
                       + fundamental * 10 ** (THIRD_DBC / 20) * np.sin(2 * np.pi * 3 * CHAIN.TONE_HZ * times)
                       + 0.4 * (times - 320 * T))
-    pair = cycles >= 430
-    low = 10 ** (GAIN_20HZ_DB / 20) * CHAIN.PAIR_AMPLITUDE_V
-    high = low * 10 ** (DROOP_DB / 20)
-    output += pair * (low * np.sin(2 * np.pi * CHAIN.LOW_TONE_HZ * times + 0.4)
-                      + high * np.cos(2 * np.pi * CHAIN.HIGH_TONE_HZ * times))
     if not settled:
         output[319] += 0.02
 
     # draw 5 nA asleep, a 2 uA surge in the wake cycle, 250 nA in all awake
     idda = np.where(awake, 200e-9, 5e-9)
     idda[wake] = 2e-6
-    currents = {"idda": idda, "iddd": np.where(awake, 40e-9, 1e-9), "iiref": np.full(stop_a, 10e-9)}
+    currents = {"idda": idda, "iddd": np.where(awake, 40e-9, 1e-9), "iiref": np.full(cycles.size, 10e-9)}
     (folder / "a").mkdir(exist_ok=True)
     write_run(folder / "a" / CHAIN.WAVE_FILE, output, output / 50 + 0.1, currents)
 
@@ -100,10 +98,21 @@ def chain_case(folder, stop_a=700, settled=True):
     (folder / "b").mkdir(exist_ok=True)
     write_run(folder / "b" / CHAIN.WAVE_FILE, output_b, -output_b)
 
+    # run C: the offset, then the 20 Hz and 200 Hz tones from cycle 180
+    cycles, times, _ = settling(stop_c)
+    output = np.where(cycles >= wake, OFFSET_V, 0.35)
+    pair = cycles >= 180
+    low = 10 ** (GAIN_20HZ_DB / 20) * CHAIN.PAIR_AMPLITUDE_V
+    high = low * 10 ** (DROOP_DB / 20)
+    output += pair * (low * np.sin(2 * np.pi * CHAIN.LOW_TONE_HZ * times + 0.4)
+                      + high * np.cos(2 * np.pi * CHAIN.HIGH_TONE_HZ * times))
+    (folder / "c").mkdir(exist_ok=True)
+    write_run(folder / "c" / CHAIN.WAVE_FILE, output, -output)
+
 
 def test_chain_figures_from_known_runs(tmp_path):
     """Every chain figure reads its known value: power-down, settling, supply, gains, THD, droop."""
-    print("measuring known chain runs in a/ and b/")
+    print("measuring known chain runs in a/, b/ and c/")
     chain_case(tmp_path)
     result, figures = run_post("chain_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -143,6 +152,7 @@ def replace_in(path, old, new):
 
 @pytest.mark.parametrize("damage, message", [
     (lambda folder: (folder / "b" / "chain.txt").unlink(), "b/chain.txt: file not found"),
+    (lambda folder: (folder / "c" / "chain.txt").unlink(), "c/chain.txt: file not found"),
     (lambda folder: replace_in(folder / "a" / "chain.txt", "iddd", "iddx"), "missing column 'iddd'"),
     (lambda folder: replace_in(folder / "a" / "chain.txt", "e-01", "e-0l"), "not a number"),
 ])
@@ -158,12 +168,12 @@ def test_chain_fails_on_missing_or_garbled_file(tmp_path, damage, message):
 
 
 def test_chain_fails_on_short_run(tmp_path):
-    """A run A that ends at cycle 600 cannot be sampled to cycle 699 and exits non-zero."""
-    print("measuring a run A that ends at cycle 600")
-    chain_case(tmp_path, stop_a=600)
+    """A run C that ends at cycle 400 cannot be sampled to cycle 449 and exits non-zero."""
+    print("measuring a run C that ends at cycle 400")
+    chain_case(tmp_path, stop_c=400)
     result, figures = run_post("chain_post.py", tmp_path)
     assert result.returncode != 0
-    assert "samples of cycles 450 .. 699" in result.stderr
+    assert "samples of cycles 200 .. 449" in result.stderr
 
 
 # hpstep

@@ -157,11 +157,19 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing it
 
 Python packages (numpy, scipy, matplotlib, pytest) come from PyPI into `build/venv`, which `make` sets up.
 
-The chain bench is `scripts/chain_bench.py`. It writes runs A and B from `benches/chain.sp`, each in its own
-folder with its own sequencer, starts both as one-thread ngspice processes side by side, and measures both
-once they end. Each run goes once, with the deck's fixed options: a stopped run fails the bench, and
-nothing retries it. Where the user may, both runs go at nice -5, ahead of the shorter benches, since run A
-sets CI's wall time. The other benches are plain decks with a post script where a fit is needed.
+The chain bench is `scripts/chain_bench.py`. It writes three runs from `benches/chain.sp`, each in its own
+folder with its own sequencer, starts them as one-thread ngspice processes side by side, and measures them
+once they end. Each run wakes the front end at cycle 20:
+
+| Run | Input | Cycles | Figures |
+|---|---|---|---|
+| A | 20 mV DC, 50 Hz tone of 40 mVpp in cycles 320 to 430 | 430 | power-down and supply current, settling, 50 Hz gain, THD |
+| B | 0 V | 320 | zero-input offset, which settling is judged against |
+| C | 20 mV DC, 20 Hz and 200 Hz tones of 5 mVpp each from cycle 180 | 450 | 20 Hz gain, 200 Hz droop (cycles 200 to 450) |
+
+Each run goes once, with the deck's fixed options: a stopped run fails the bench, and nothing retries it.
+Where the user may, the runs go at nice -5, ahead of the shorter benches, since runs A and C set CI's wall
+time. The other benches are plain decks with a post script where a fit is needed.
 
 The noise bench is `scripts/noise_bench.py`. It runs `.noise` on each OTA and reads its input capacitance,
 runs `benches/loops.sp` at the same temperature for each phase's closed-loop gain, and takes every term

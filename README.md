@@ -112,9 +112,10 @@ The planted fault tests/faults/c2_straight.patch wires C2 to its own side's outp
 
 ![Differential output of the chain bench at typ](doc/chain_typ.png)
 
-The differential output of both chain runs at typ, from the CI run of commit 6d2a10f (schematic), drawn by
-`scripts/plot_chain.py`: wake at cycle 20, 20 mV DC held until cycle 320, the 40 mVpp 50 Hz tone, then the
-20 Hz and 200 Hz pair.
+The differential output of the three chain runs at typ, from `signoff sim signoff/tacvel.toml chain
+--corner typ` on commit 8445281 (schematic), drawn by `scripts/plot_chain.py`: wake at cycle 20, run A's
+20 mV DC held until cycle 320 and then its 40 mVpp 50 Hz tone, run B at 0 V, and run C's 20 Hz and 200 Hz
+pair from cycle 180 (LPF enabled at cycle 164).
 
 Supply figures in brackets are printed at the other corners; the specification holds supply current at
 typ only. The chain has no mismatch, so its differential offset is zero by symmetry, and with the 130-cycle

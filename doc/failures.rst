@@ -170,6 +170,16 @@ issue6-decouple). A longer maximum step still stops: hpstep with 4 us (seed 6) o
 0.16 ms, in the first cycle after the operating point, and the chain with d_cosim's tolerance at 7 at
 3.3 us (scratch copies), so the benches keep their steps.
 
+Loops deck's operating point with the MIM decoupling
+----------------------------------------------------
+With the 2 pF on each OTA's nominal node drawn as the kit's cap_cmim, the loops deck (13 OTA copies with
+their CMFB closed through chokes) found no operating point at typ: gmin and source stepping and the
+transient operating point all failed, with every node of the open S/H copy at NaN (`signoff sim` of loops
+at typ, which also stopped the noise bench at 27 C). An ideal 2 pF, or no capacitor, converged in a copy of
+the same deck. The kit's PSP models have no Newton limiting, so the first iterates decide. The deck now
+sets each OTA's nominal node to 0.17 V with .nodeset, near its level at every corner, and converges at typ,
+slow_cold and fast_hot with the same phase margins.
+
 Clock generator CPU time
 ------------------------
 The clock generator with the chopper's divide-by-two takes about 1.0 CPU s a cycle alone at typ

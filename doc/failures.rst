@@ -178,7 +178,7 @@ transient operating point all failed, with every node of the open S/H copy at Na
 at typ, which also stopped the noise bench at 27 C). An ideal 2 pF, or no capacitor, converged in a copy of
 the same deck. The kit's PSP models have no Newton limiting, so the first iterates decide. The deck now
 sets each OTA's nominal node to 0.17 V with .nodeset, near its level at every corner, and converges at typ,
-slow_cold and fast_hot with the same phase margins.
+slow_cold and fast_hot, with every phase margin from 82.2 to 92.2 degrees.
 
 Clock generator CPU time
 ------------------------

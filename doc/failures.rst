@@ -189,6 +189,38 @@ capacitance to the supplies kept, it reads 0.5 mV, so the offset is charge coupl
 summing nodes: sum to b2 20.4 against 4.8 fF, sum to g1 13.4 against 0.5 fF, and pairs of a few fF between
 the plates of C1, CG and CF and their buses. Mirroring each channel and swapping the p/n tracks on
 alternate capacitor rows balanced C2's clock coupling to 0.1 fF and the summing nodes' capacitance to vssa
-(537 and 493 fF, from 329 and 680), but not these. Open: the arrays' buses are still to be drawn in
-mirrored pairs.
+(537 and 493 fF, from 329 and 680), but not these.
+
+With the 2 pF decoupling row added, the start of branch issue6-layout-balance (commit 5ef2a8a) read +73.9 /
++77.4 / -0.2 mV at typ / slow_cold / fast_hot (`signoff sim signoff/hpf.toml hpstep --corner ...`). Its
+largest pairs, p side against n side: sum to b2 20.4 against 4.8 fF, sum_n to g1_p 13.4 against sum_p to
+g1_n 0.5 fF, g49_p to c1_n 18.8 against g49_n to c1_p 8.5 fF, float to a2 10.0 against 18.2 fF, sum to
+vssa 537 against 493 fF. The drawing is now symmetric between the sides wherever it can be:
+
+- Each array's lower half is its upper half upside down with each unit's twin, across a middle row of
+  dummies, and the lower rows are wired upside down with each track's twin (CIN/CF/C2 13 x 23 units with
+  the ring, CG/C1 9 x 19). Every capacitor of more than one unit keeps its centroid on the centre.
+- The buses, the fans below the arrays and the spines beside the rows run in twin pairs between vssa
+  shields; twins' buses, fans and spines span the same length, and the single nets' spines lie next to
+  the rows. The shields of each channel, and its single nets' tracks, span all its tracks, and twins'
+  tracks span the same stretch.
+- The right-hand switch of each mirrored pair is drawn flipped, a switch between twins (Sc2ar, Sc1r, Sg1r,
+  Sg49r, Sg49f) has its gate contact in the middle, and devices stand 6 um apart.
+
+With the arrays mirrored, the buses, fans and spines in shielded pairs and the channel shields spanning
+their tracks, every pair onto the summing nodes, the floating plates, C1 and CG was within 1 fF or 5%, yet
+typ still read +34.6 mV. Averaging each extracted capacitance with its mirror image in scratch copies of
+the bench deck showed why: with all of them averaged it read -0.1 mV, with the clocks' alone -7.0 mV,
+with those to the supplies alone 40.7 mV. The HPF keeps a charge error of each cycle and leaks only 4e-4
+of it a cycle, so by estimate 0.1 fF more of a clock on one side (0.12 fC a cycle against 17 pF of CF)
+gives some 17 mV at the output, and the switches' gate contacts, 0.45 um from their drains and 2.1 um
+from the next switch, left differences of up to 0.65 fF (ph1 to g1_p 0.78 fF, to g1_n 0.13 fF). After
+the last step the pairs of ph1, ph2, ph1e, ph2e and ph1_bar onto the HPF's nets differ by at most 0.04 fF
+(ph2 to g49_p 0.65 fF, to g49_n 0.61 fF), and `signoff run signoff/hpf.toml` reads -3.6 / -3.5 / -1.0 mV at
+typ / slow_cold / fast_hot, hp_corner 0.1640 / 0.1590 / 0.1737 Hz, with DRC and LVS clean. The block grew
+from 977 x 404 to 1091 x 419 um.
+
+What remains is the chopper's clocks: under the swap of p with n and chop with chop_bar their pairs onto
+the OTA's inner nodes still differ by up to 0.2 fF (chop_bar to upper_n 0.46 fF, chop to upper_p 0.23 fF),
+and averaging them in a scratch copy moved typ from -3.6 to -0.8 mV.
 

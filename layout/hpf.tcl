@@ -22,29 +22,32 @@ set bus_pitch 2.0
 set bus_width 1.0
 
 # Each letter is one unit, top row first; a ring of dummies is added around every map.
-# Pairs of positions opposite the centre carry the same capacitor, so every capacitor of more than one
-# unit has its centroid on the centre. The 49-unit capacitors add three units whose offsets sum to zero.
+# The lower half is the upper half upside down with each unit's twin, across a middle row of dummies,
+# and its rows are wired upside down with each track's twin: each p-side net then has the same
+# neighbours as its n-side twin. Each capacitor takes the units of the upper half and those of its
+# twin, and the upper half puts as many row offsets under each as under its twin, so every capacitor
+# of more than one unit has its centroid on the centre.
 set map_cin_cf {
-    F i I f F i I f F i I f F i I i F f I
-    i I f F i I f F i I f F i I i F f I i
-    I f F i I f F i I f F i I i F f I i F
-    f F i I f F i I f F i I i F f I i F f
-    D D I f F i I f F T f i F f I i F f I
-    D I f F i I f f D D D F f I i F f I D
-    I f F i I f F i F t f f I i F f I D D
-    f F i I f F i I i F f I i F f I i F f
-    F i I f F i I i F f I i F f I i F f I
-    i I f F i I i F f I i F f I i F f I i
-    I f F i I i F f I i F f I i F f I i F
+    i f I i F f i F I i F I F i I f i f I f I
+    I i f I f F f I i F i F I F i F f F i I f
+    F I F i F f I i I i F f i f F I i f F f I
+    f i f I f I f F i F D F f i I f I F i I i
+    I f F i I F i I D D T D D F f F f i I i F
+    D D D D D D D D D D D D D D D D D D D D D
+    i F f I i f I i D D t D D f F f F I i I f
+    F I F i F i F f I f D f F I i F i f I i I
+    f i f I f F i I i I f F I F f i I F f F i
+    i I F i F f F i I f I f i f I f F f I i F
+    I F i I f F I f i I f i f I i F I F i F i
 }
 set map_cg_c1 {
-    G g G g G g G g G g G g G g G
-    g G g G g G g G g G g G g G g
-    G g G g G g G U g g G g G g G
-    D G g G g g C D c G g G g G D
-    G g G g G g G u g g G g G g G
-    g G g G g G g G g G g G g G g
-    G g G g G g G g G g G g G g G
+    G g G g G g G g G g G g G g G g G
+    g G g G g G g G g g g G g G g G g
+    G g G g G g G U G C G g G g G g G
+    D D D D D D D D D D D D D D D D D
+    g G g G g G g u g c g G g G g G g
+    G g G g G g G g G G G g G g G g G
+    g G g G g G g G g G g G g G g G g
 }
 
 # name each letter: capacitor, top plate, bottom plate, units
@@ -68,12 +71,36 @@ set legend_cg_c1 {
 }
 
 # order the buses from the array outwards
-set buses_cin_cf {sum_p sum_n b2_p b2_n a2_p a2_n float_p float_n inp inn vssa}
-set buses_cg_c1 {sum_p sum_n g1_p g1_n c1_p c1_n g49_p g49_n vssa}
+# Twins lie side by side between vssa shields, so each bus sees its twin and one shield; with the
+# pairs interleaved, a2_p's bus lay beside b2_n's: 7.9 fF between them against 0.2 fF from a2_n to b2_p.
+set buses_cin_cf {shield sum_p sum_n shield b2_p b2_n shield a2_p a2_n shield float_p float_n shield inp inn
+    shield vssa}
+set buses_cg_c1 {shield sum_p sum_n shield g1_p g1_n shield c1_p c1_n shield g49_p g49_n shield vssa}
+
+# name a net's twin on the other side, or the net itself
+proc twin_of {net} {
+    foreach {side other} {_p _n _n _p} {
+        if {[string match *$side $net]} {return [string range $net 0 end-2]$other}
+    }
+    return [string map {inp inn inn inp} $net]
+}
 
 # set the box in microns
 proc box_um {x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+}
+
+# paint a box of a capacitor row based at y, upside down about the row's middle if flip is set
+# Returns the box's top edge.
+proc paint_face {layer x1 y1 x2 y2 y flip} {
+    global unit_size
+    if {$flip} {
+        set mirror [expr {2 * $y + $unit_size}]
+        lassign [list [expr {$mirror - $y2}] [expr {$mirror - $y1}]] y1 y2
+    }
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+    return $y2
 }
 
 # draw one cluster with its dummy ring, wiring and pins
@@ -105,15 +132,27 @@ proc draw_cluster {name map legend buses x0 y0 side} {
     set rows [llength $grid]
     set columns [llength [lindex $grid 0]]
 
-    # check unit counts and centroids
-    # Offsets are counted in pitches from the centre unit. A single unit cannot share its twin's centroid.
+    # check that the lower half mirrors the upper with twins
+    dict for {letter capacitor} $capacitor_of {dict set letter_of $capacitor $letter}
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             set letter [lindex $grid $r $c]
             if {![dict exists $count $letter]} {error "$name: unknown unit $letter in row $r"}
+            set twin [dict get $letter_of [twin_of [dict get $capacitor_of $letter]]]
+            if {[lindex $grid [expr {$rows - 1 - $r}] $c] ne $twin} {
+                error "$name: row $r column $c has no twin in the mirrored row"
+            }
+        }
+    }
+
+    # check unit counts and centroids
+    # Offsets are counted in half pitches from the centre. A single unit cannot share its twin's centroid.
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set letter [lindex $grid $r $c]
             dict incr count $letter
-            dict incr sum_x $letter [expr {$c - $columns / 2}]
-            dict incr sum_y $letter [expr {$r - $rows / 2}]
+            dict incr sum_x $letter [expr {2 * $c - $columns + 1}]
+            dict incr sum_y $letter [expr {2 * $r - $rows + 1}]
         }
     }
     dict for {letter n} $count {
@@ -123,7 +162,7 @@ proc draw_cluster {name map legend buses x0 y0 side} {
             continue
         }
         if {$n != [dict get $units_of $letter]} {error "$name: $capacitor has $n units, not [dict get $units_of $letter]"}
-        set centre [list [expr {double([dict get $sum_x $letter]) / $n}] [expr {double([dict get $sum_y $letter]) / $n}]]
+        set centre [list [expr {[dict get $sum_x $letter] / 2.0 / $n}] [expr {[dict get $sum_y $letter] / 2.0 / $n}]]
         dict set centroid $letter $centre
         puts [format "%s: %-7s %2d units, centroid %+.3f %+.3f pitches" $name $capacitor $n {*}$centre]
         if {$n > 1 && $centre ne {0.0 0.0}} {error "$name: $capacitor is off the centre"}
@@ -151,6 +190,10 @@ proc draw_cluster {name map legend buses x0 y0 side} {
     # place the buses beside the array
     set array_width [expr {($columns - 1) * $pitch_x + $unit_size}]
     set array_height [expr {($rows - 1) * $pitch_y + $unit_size}]
+    # name each shield apart, so that it has a bus of its own
+    set count 0
+    set buses [lmap net $buses {expr {$net eq "shield" ? "shield_[incr count]" : $net}}]
+    set shields [lsearch -all -inline -glob $buses shield_*]
     set index 0
     foreach net $buses {
         if {$side eq "right"} {
@@ -174,76 +217,93 @@ proc draw_cluster {name map legend buses x0 y0 side} {
     }
 
     # wire each row
-    # Bottom plates go down to Metal4 tracks under the row, top plates up to Metal5 tracks in the channel above.
-    # Every other row swaps each pair of twins, so each twin lies next to the plates, and next to the
-    # dummies' vssa track, as often as the other: in one order sum_n took 350 fF more to vssa than sum_p.
+    # Bottom plates go down to Metal4 tracks under the row, top plates up to Metal5 tracks in the channel
+    # above. Rows below the middle are wired upside down, with the channel below, and take each
+    # track's twin. With the twins' tracks swapped on alternate rows of 11, sum_p took 537 fF to vssa
+    # and sum_n 493 fF.
     set swapped {}
     foreach net $buses {
-        set twin [regsub {_p$} $net _n]
-        if {$twin eq $net} {set twin [regsub {_n$} $net _p]}
-        if {$twin eq $net} {set twin [string map {inp inn inn inp} $net]}
+        set twin [twin_of $net]
         lappend swapped [expr {$twin in $buses ? $twin : $net}]
     }
+    set middle [expr {$rows / 2}]
     for {set r 0} {$r < $rows} {incr r} {
         set y [expr {$y0 + $r * $pitch_y}]
-        set row_buses [expr {$r % 2 ? $swapped : $buses}]
-        foreach plate {bottom top} {
-            set k 0
-            foreach net $row_buses {
-                set taps {}
-                for {set c 0} {$c < $columns} {incr c} {
-                    if {[dict get $net_of $plate [lindex $grid $r $c]] eq $net} {
-                        lappend taps [expr {$x0 + $c * $pitch_x + $unit_size / 2}]
+        if {$r > $middle} {
+            set faces {0}
+        } elseif {$r < $middle} {
+            set faces {1}
+        } else {
+            set faces {0 1}
+        }
+        foreach flip $faces {
+            set row_buses [expr {$flip ? $swapped : $buses}]
+            foreach plate {bottom top} {
+                set k 0
+                foreach net $row_buses {
+                    set taps {}
+                    for {set c 0} {$c < $columns} {incr c} {
+                        if {[dict get $net_of $plate [lindex $grid $r $c]] eq $net} {
+                            lappend taps [expr {$x0 + $c * $pitch_x + $unit_size / 2}]
+                        }
                     }
-                }
-                if {$taps eq {}} continue
-                set bx [dict get $bus_x $net]
-                set left [expr {min($bx, [tcl::mathfunc::min {*}$taps] - 0.8)}]
-                set right [expr {max($bx + $bus_width, [tcl::mathfunc::max {*}$taps] + 0.8)}]
+                    if {$taps eq {}} continue
+                    set bx [dict get $bus_x $net]
+                    set left [expr {min($bx, [tcl::mathfunc::min {*}$taps] - 0.8)}]
+                    set right [expr {max($bx + $bus_width, [tcl::mathfunc::max {*}$taps] + 0.8)}]
 
-                # run the track to its bus
-                if {$plate eq "bottom"} {
-                    set low [expr {$y + $bottom_first + $k * $bottom_pitch}]
-                    set high [expr {$low + $bottom_width}]
-                    box_um $left $low $right $high
-                    paint m4
-                    box_um [expr {$bx + 0.2}] [expr {$low + 0.1}] [expr {$bx + 0.8}] [expr {$high - 0.1}]
-                    paint via3
-                } else {
-                    set low [expr {$y + $unit_size + $top_first + $k * $top_pitch}]
-                    set high [expr {$low + $top_width}]
-                    box_um $left $low $right $high
-                    paint m5
-                    box_um $bx [expr {$low - 0.7}] [expr {$bx + $bus_width}] [expr {$high + 0.7}]
-                    paint m4
-                    box_um [expr {$bx + 0.2}] [expr {$low + 0.2}] [expr {$bx + 0.8}] [expr {$high - 0.2}]
-                    paint via4
-                    box_um [expr {$bx + 0.2}] [expr {$low - 0.6}] [expr {$bx + 0.8}] [expr {$low - 0.2}]
-                    paint via3
-                }
-                dict set bus_top $net [expr {max([dict get $bus_top $net], $high + 0.7)}]
-
-                # tap each unit on the net
-                foreach cx $taps {
+                    # run the track to its bus
                     if {$plate eq "bottom"} {
-                        box_um [expr {$cx - 0.8}] [expr {$low + 0.1}] [expr {$cx + 0.8}] [expr {$high - 0.1}]
-                        paint via4
+                        set low [expr {$y + $bottom_first + $k * $bottom_pitch}]
+                        set high [expr {$low + $bottom_width}]
+                        set reach [expr {[paint_face m4 $left $low $right $high $y $flip] + 0.7}]
+                        paint_face via3 [expr {$bx + 0.2}] [expr {$low + 0.1}] [expr {$bx + 0.8}] [expr {$high - 0.1}] $y $flip
+
+                        # tie the shields to each vssa track they cross
+                        if {$net eq "vssa"} {
+                            foreach shield $shields {
+                                set sx [dict get $bus_x $shield]
+                                paint_face via3 [expr {$sx + 0.2}] [expr {$low + 0.1}] [expr {$sx + 0.8}] \
+                                    [expr {$high - 0.1}] $y $flip
+                            }
+                        }
                     } else {
-                        box_um [expr {$cx - $stub_width / 2}] [expr {$y + $unit_size - $plate_inset - 1.0}] \
-                            [expr {$cx + $stub_width / 2}] [expr {$low + ($top_width + $top_via) / 2 + $top_via_cover}]
-                        paint m6
-                        set margin [expr {($top_width - $top_via) / 2}]
-                        box_um [expr {$cx - $top_via / 2}] [expr {$low + $margin}] [expr {$cx + $top_via / 2}] [expr {$high - $margin}]
-                        paint via5
+                        set low [expr {$y + $unit_size + $top_first + $k * $top_pitch}]
+                        set high [expr {$low + $top_width}]
+                        paint_face m5 $left $low $right $high $y $flip
+                        set reach [paint_face m4 $bx [expr {$low - 0.7}] [expr {$bx + $bus_width}] [expr {$high + 0.7}] $y $flip]
+                        paint_face via4 [expr {$bx + 0.2}] [expr {$low + 0.2}] [expr {$bx + 0.8}] [expr {$high - 0.2}] $y $flip
+                        paint_face via3 [expr {$bx + 0.2}] [expr {$low - 0.6}] [expr {$bx + 0.8}] [expr {$low - 0.2}] $y $flip
                     }
+                    dict set bus_top $net [expr {max([dict get $bus_top $net], $reach)}]
+
+                    # tap each unit on the net
+                    foreach cx $taps {
+                        if {$plate eq "bottom"} {
+                            paint_face via4 [expr {$cx - 0.8}] [expr {$low + 0.1}] [expr {$cx + 0.8}] [expr {$high - 0.1}] $y $flip
+                        } else {
+                            paint_face m6 [expr {$cx - $stub_width / 2}] [expr {$y + $unit_size - $plate_inset - 1.0}] \
+                                [expr {$cx + $stub_width / 2}] [expr {$low + ($top_width + $top_via) / 2 + $top_via_cover}] $y $flip
+                            set margin [expr {($top_width - $top_via) / 2}]
+                            paint_face via5 [expr {$cx - $top_via / 2}] [expr {$low + $margin}] [expr {$cx + $top_via / 2}] \
+                                [expr {$high - $margin}] $y $flip
+                        }
+                    }
+                    incr k
                 }
-                incr k
             }
         }
     }
 
     # draw the buses down to the bottom edge
     # The buses end below the array, where the fans of the middle section pick them up.
+    # Twins' buses run as high as each other, so each runs beside its shield as far as its twin does.
+    set highest [tcl::mathfunc::max {*}[dict values $bus_top]]
+    foreach shield $shields {dict set bus_top $shield $highest}
+    foreach net $buses {
+        set twin [twin_of $net]
+        if {$twin in $buses} {dict set bus_top $net [expr {max([dict get $bus_top $net], [dict get $bus_top $twin])}]}
+    }
     foreach net $buses {
         set bx [dict get $bus_x $net]
         box_um $bx [expr {$y0 - 6.0}] [expr {$bx + $bus_width}] [dict get $bus_top $net]
@@ -252,13 +312,15 @@ proc draw_cluster {name map legend buses x0 y0 side} {
     set width [expr {$array_width + ([llength $buses] + 1) * $bus_pitch}]
     puts [format "%s: %d x %d units at %.1f x %.1f um pitch, array %.1f x %.1f um, %.1f um wide with buses" \
         $name $rows $columns $pitch_x $pitch_y $array_width $array_height $width]
-    return [list $array_width $array_height $width $bus_x]
+    return [list $array_width $array_height $width $bus_x $buses]
 }
 
 # set the middle section's rules (um)
 # Every device terminal rises on Metal2 to a Metal3 track in the channel above its row; nets that
 # leave a channel run on Metal4 spines beside the rows, and Metal5 fans below the arrays join the
-# spines to the capacitor buses.
+# spines to the capacitor buses. Devices stand 6 um apart, so that each gate couples to its own
+# switch alone: at 2.1 um one switch's gate contact lay beside the next one's drain, ph2 took 0.68 fF
+# to g49_p against 0.56 fF to g49_n, and the drawn offset read -21 mV at typ.
 set track_pitch 0.8
 set track_width 0.4
 set spine_pitch 1.2
@@ -266,7 +328,7 @@ set spine_width 0.6
 set fan_pitch 1.2
 set fan_width 0.6
 set via_size 0.2
-set device_gap 2.1
+set device_gap 6.0
 set device_lift 1.3
 set channel_gap 1.5
 set row_width 200.0
@@ -277,7 +339,7 @@ set file_unit 0.005
 # A row is its well (n, p, d for NMOS on the digital substrate, c for capacitors), its bulk net and its
 # devices. The OTA's inputs are the summing nodes: its inp is sum_n. A transistor is: name, model, finger width, length,
 # fingers, drain, gate, source. A capacitor is: name, cap, top plate, bottom plate.
-# Devices split into several instances keep one name; pairs alternate or mirror about the row's centre.
+# Devices split into several instances keep one name; pairs alternate or mirror about their group's centre.
 set rows {
     {n vssa
         {Sc2br_p sg13_lv_nmos 0.3 0.5 1 b2_p ph2e vcm}
@@ -298,9 +360,9 @@ set rows {
         {Sg49o_p sg13_lv_nmos 0.15 0.3 1 g49_p ph2 mid_p}
         {Sg49s_p sg13_lv_nmos 0.15 0.3 1 mid_p slow outp}
         {Sg49r sg13_lv_nmos 0.3 0.5 1 g49_p ph1 g49_n}
-        {Sg49f sg13_lv_nmos 0.3 0.5 1 g49_p fast g49_n}
         {Sg49s_n sg13_lv_nmos 0.15 0.3 1 mid_n slow outn}
         {Sg49o_n sg13_lv_nmos 0.15 0.3 1 g49_n ph2 mid_n}
+        {Sg49f sg13_lv_nmos 0.3 0.5 1 g49_p fast g49_n}
     }
     {p vdda
         {Sc2b_p sg13_lv_pmos 0.15 0.13 1 b2_p ph1_bar sum_p}
@@ -412,14 +474,25 @@ set rows {
     }
 }
 
-# give the spines their sides, from the arrays inwards
-# Each side is a palindrome of twins about quiet nets in the middle, so the two halves of the
-# differential circuit see the same neighbours. C2's plates sit next to the quiet middle.
-set spines_left {inp float_p a2_p sum_p gate_a b2_p vssa vcm vdda b2_n gate_b sum_n a2_n float_n inn}
-set spines_right {outp g1_p c1_p g49_p mid_p fold_a upper_p lower_p sink_a refresh_top_p chop chop_inverted
-    vddd ph1 ph2 ph1e ph2e rst fast slow ph1_bar en ib tail foot nominal nominal_1 nominal_2 nominal_3
+# flip the right-hand device of each mirrored pair, and contact each switch between twins in its middle
+# A flipped device has its drain and gate contact on the right, so each twin has its gate contact beside
+# its own drain and the same neighbours as the other.
+set flipped {Sc2a_n Sc2br_n Sf_n Srst_n Sc1o_n Sg1o_n Sg49s_n Sg49o_n Sc2b_n Sinput_a_n Sinput_b_n Sfold_a_n
+    Sfold_b_n Sshare_top_n Mpark_n Minvert_chop_bar_p Ssink_a_n Ssink_b_n Ssample_top_n Minvert_chop_bar_n Minput_b}
+set centred {Sc2ar Sc1r Sg1r Sg49r Sg49f}
+
+# give the spines their sides, from the left edge rightwards
+# Twins lie side by side between vssa shields, so each spine sees its twin and one shield; the single
+# nets lie next to the rows, so that no single net's track crosses one twin's spine and not the other's.
+# With twins mirrored about the single nets in the middle, b2_n lay beside vdda and b2_p beside vssa
+# (6.9 against 1.7 fF to vdda), and each clock track crossed the p-side spines on its way to its own.
+set spines_left {shield inp inn shield float_p float_n shield a2_p a2_n shield sum_p sum_n shield gate_a gate_b
+    shield b2_p b2_n shield vssa vcm vdda}
+set spines_right {vddd ph1 ph2 ph1e ph2e rst fast slow ph1_bar en ib tail foot nominal nominal_1 nominal_2 nominal_3
     bias_cascode_n cmfb refresh_bottom ib_middle source_middle vssd
-    chop_bar_inverted chop_bar refresh_top_n sink_b lower_n upper_n fold_b mid_n g49_n c1_n g1_n outn}
+    shield chop chop_bar shield chop_inverted chop_bar_inverted shield refresh_top_p refresh_top_n
+    shield sink_a sink_b shield lower_p lower_n shield upper_p upper_n shield fold_a fold_b shield outp outn
+    shield mid_p mid_n shield g49_p g49_n shield c1_p c1_n shield g1_p g1_n shield}
 
 # pair each net with its twin on the other side
 set twins {b2_p b2_n a2_p a2_n sum_p sum_n gate_a gate_b outp outn float_p float_n c1_p c1_n g1_p g1_n
@@ -524,8 +597,11 @@ proc transistor_cell {model w l nf} {
 # place a transistor with its diffusion's lower left corner at x y
 # Returns the terminals as x, y, net, layer; columns alternate drain and source from the left.
 proc place_transistor {device x y} {
-    global cell_info instance_count
+    global cell_info instance_count flipped centred
     lassign $device name model w l nf drain gate source
+    set flip [expr {$name in $flipped}]
+    set centre [expr {$name in $centred}]
+    if {($flip || $centre) && $nf != 1} {error "$name: only a single finger can be flipped or contacted in the middle"}
     set cell [transistor_cell $model $w $l $nf]
     set info [dict get $cell_info $cell]
     lassign [dict get $info bbox] bx1 by1 bx2 by2
@@ -539,9 +615,11 @@ proc place_transistor {device x y} {
     set terminals {}
 
     # tap each source and drain column
-    # Narrow columns get more first metal to meet its minimum area.
+    # Narrow columns get more first metal to meet its minimum area. A flipped device has its drain on the right.
     set index 0
-    foreach column [dict get $info columns] {
+    set columns [dict get $info columns]
+    if {$flip} {set columns [lreverse $columns]}
+    foreach column $columns {
         lassign $column cx cy1 cy2
         set cx [expr {$ox + $cx}]
         set cy1 [expr {$oy + $cy1}]
@@ -551,15 +629,26 @@ proc place_transistor {device x y} {
         incr index
     }
 
-    # join the gates with a poly bar and contact it at the left
+    # join the gates with a poly bar and contact it at the left, the right or the middle
+    # Contacting a switch between twins in its middle keeps its gate as far from one twin as from the
+    # other: at the left, 0.78 fF of ph1 went to g1_p and 0.13 fF to g1_n.
     set bar [expr {$oy + $dy2 + 0.3}]
     foreach g [dict get $info gates] {
         lassign $g gx1 gy1 gx2 gy2
         paint_um poly [expr {$ox + $gx1}] [expr {$oy + $gy2}] [expr {$ox + $gx2}] [expr {$bar + 0.3}]
     }
-    set px [expr {$x - 0.5}]
+    set first [lindex [dict get $info gates] 0]
     set last [lindex [dict get $info gates] end]
-    paint_um poly [expr {$px - 0.18}] [expr {$bar - 0.03}] [expr {$ox + [lindex $last 2]}] [expr {$bar + 0.33}]
+    if {$centre} {
+        set px [expr {$ox + ([lindex $first 0] + [lindex $first 2]) / 2}]
+        paint_um poly [expr {$ox + [lindex $first 0]}] [expr {$bar - 0.03}] [expr {$ox + [lindex $first 2]}] [expr {$bar + 0.33}]
+    } elseif {$flip} {
+        set px [expr {$ox + $dx2 + 0.5}]
+        paint_um poly [expr {$ox + [lindex $first 0]}] [expr {$bar - 0.03}] [expr {$px + 0.18}] [expr {$bar + 0.33}]
+    } else {
+        set px [expr {$x - 0.5}]
+        paint_um poly [expr {$px - 0.18}] [expr {$bar - 0.03}] [expr {$ox + [lindex $last 2]}] [expr {$bar + 0.33}]
+    }
     set py [expr {$bar + 0.15}]
     paint_um m1 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.6}]
     paint_um pc [expr {$px - 0.08}] [expr {$py - 0.08}] [expr {$px + 0.08}] [expr {$py + 0.08}]
@@ -681,19 +770,44 @@ proc draw_row {row x0 y0} {
         dict lappend reach $net $tx
     }
 
-    # run each track to its spine, if it has one
-    # run the shields across the row to the bulk's spine
+    # find how far the channel's tracks run
+    set span [list $x0 $x1 [dict get $spine_x $shield]]
+    dict for {net xs} $reach {
+        set span [concat $span $xs]
+        if {[dict exists $spine_x $net]} {lappend span [dict get $spine_x $net]}
+    }
+
+    # run the shields as far as the tracks
+    # Shields that stopped at the row's end left twins of neighbouring pairs 1.2 um apart on their way
+    # to the spines: 6.8 fF from c1_n to g1_p against 0.1 fF from c1_p to g1_n.
     foreach track_y $shields {
-        set xs [list $x0 $x1 [dict get $spine_x $shield]]
-        paint_um m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$track_y - $track_width / 2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$track_y + $track_width / 2}]
+        paint_um m3 [expr {[tcl::mathfunc::min {*}$span] - 0.3}] [expr {$track_y - $track_width / 2}] \
+            [expr {[tcl::mathfunc::max {*}$span] + 0.3}] [expr {$track_y + $track_width / 2}]
         set sx [dict get $spine_x $shield]
         paint_um via3 [expr {$sx - $half}] [expr {$track_y - $half}] [expr {$sx + $half}] [expr {$track_y + $half}]
         dict lappend shield_ys $shield $track_y
     }
+
+    # run each track to its spine, if it has one
+    # Twins' tracks span the same stretch, so each lies beside its shield as far as the other: outp's
+    # track in the sense capacitors' channel ran 61 um further than outn's.
+    set partner [dict create]
+    foreach net $first_side twin $second_side {
+        dict set partner $net $twin
+        dict set partner $twin $net
+    }
+    # Single nets' tracks span the channel as the shields do, so that they cross every rise to a twin's
+    # track: ph1e's track began at Sc2ar's gate and crossed the rises to a2_n but not those to a2_p.
     dict for {net track_y} $tracks {
-        set xs [dict get $reach $net]
-        if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
+        if {[dict exists $partner $net]} {
+            set xs {}
+            foreach member [list $net [dict get $partner $net]] {
+                set xs [concat $xs [dict get $reach $member]]
+                if {[dict exists $spine_x $member]} {lappend xs [dict get $spine_x $member]}
+            }
+        } else {
+            set xs $span
+        }
         paint_um m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$track_y - $track_width / 2}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$track_y + $track_width / 2}]
         if {[dict exists $spine_x $net]} {
@@ -744,8 +858,17 @@ if {[catch {
             error "$net leaves its channel but has no place among the spines"
         }
     }
-    set left [lmap net $spines_left {expr {[dict exists $channels $net] || $net in $buses_cin_cf ? $net : [continue]}}]
-    set right [lmap net $spines_right {expr {[dict exists $channels $net] || $net in $ports ? $net : [continue]}}]
+    set left [lmap net $spines_left {
+        expr {$net eq "shield" || [dict exists $channels $net] || $net in $buses_cin_cf ? $net : [continue]}
+    }]
+    set right [lmap net $spines_right {
+        expr {$net eq "shield" || [dict exists $channels $net] || $net in $ports ? $net : [continue]}
+    }]
+
+    # name each shield spine apart
+    set count 0
+    set left [lmap net $left {expr {$net eq "shield" ? "spine_shield_[incr count]" : $net}}]
+    set right [lmap net $right {expr {$net eq "shield" ? "spine_shield_[incr count]" : $net}}]
     set middle_left [expr {[lindex $size_a 2] + 4.0}]
     set spine_x [dict create]
     set index 0
@@ -777,25 +900,51 @@ if {[catch {
     set buses_width [expr {[llength $buses_cg_c1] * $bus_pitch + $bus_pitch}]
     set size_b [draw_cluster cg_c1 $map_cg_c1 $legend_cg_c1 $buses_cg_c1 [expr {$middle_right + $buses_width}] 0 left]
 
-    # fan the array buses out below the arrays to their spines
-    set level 0
-    set half [expr {$via_size / 2}]
-    set spine_low [dict create]
-    set spine_high [dict create]
-    foreach {buses bus_x} [list $buses_cin_cf [lindex $size_a 3] $buses_cg_c1 [lindex $size_b 3]] {
+    # give each fan its stretch
+    # Twins span the same stretch, the one whose spine is nearer running on past it, so both cross the
+    # same spines and run beside the same shields; each shield spans the fans beside it. Unshielded,
+    # g1_p's fan lay beside sum_n's: 13.4 fF between them against 0.5 fF from g1_n to sum_p.
+    set fans {}
+    foreach {buses bus_x} [list [lindex $size_a 4] [lindex $size_a 3] [lindex $size_b 4] [lindex $size_b 3]] {
         foreach net $buses {
-            set fy [expr {-8.0 - $level * $fan_pitch}]
             set bx [expr {[dict get $bus_x $net] + $bus_width / 2}]
+            set xs [list $bx]
+            if {![string match shield_* $net]} {
+                set twin [twin_of $net]
+                lappend xs [dict get $spine_x $net]
+                if {$twin in $buses} {lappend xs [expr {[dict get $bus_x $twin] + $bus_width / 2}] [dict get $spine_x $twin]}
+            }
+            lappend fans [list $net $bx [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+        }
+    }
+    for {set level 0} {$level < [llength $fans]} {incr level} {
+        lassign [lindex $fans $level] net bx from to
+        if {![string match shield_* $net]} continue
+        foreach neighbour [list [expr {$level - 1}] [expr {$level + 1}]] {
+            if {$neighbour < 0 || $neighbour >= [llength $fans]} continue
+            set from [expr {min($from, [lindex $fans $neighbour 2])}]
+            set to [expr {max($to, [lindex $fans $neighbour 3])}]
+        }
+        lset fans $level [list $net $bx $from $to]
+    }
+
+    # fan the array buses out below the arrays to their spines
+    set half [expr {$via_size / 2}]
+    set level 0
+    foreach fan $fans {
+        lassign $fan net bx from to
+        set fy [expr {-8.0 - $level * $fan_pitch}]
+        paint_um m3 [expr {$bx - $bus_width / 2}] [expr {$fy - 0.5}] [expr {$bx + $bus_width / 2}] -6.0
+        paint_um m4 [expr {$bx - 0.3}] [expr {$fy - 0.3}] [expr {$bx + 0.3}] [expr {$fy + 0.3}]
+        paint_um via3 [expr {$bx - $half}] [expr {$fy - $half}] [expr {$bx + $half}] [expr {$fy + $half}]
+        paint_um via4 [expr {$bx - $half}] [expr {$fy - $half}] [expr {$bx + $half}] [expr {$fy + $half}]
+        paint_um m5 $from [expr {$fy - $fan_width / 2}] $to [expr {$fy + $fan_width / 2}]
+        if {[dict exists $spine_x $net]} {
             set sx [dict get $spine_x $net]
-            paint_um m3 [expr {$bx - $bus_width / 2}] [expr {$fy - 0.5}] [expr {$bx + $bus_width / 2}] -6.0
-            paint_um m4 [expr {$bx - 0.3}] [expr {$fy - 0.3}] [expr {$bx + 0.3}] [expr {$fy + 0.3}]
-            paint_um via3 [expr {$bx - $half}] [expr {$fy - $half}] [expr {$bx + $half}] [expr {$fy + $half}]
-            paint_um via4 [expr {$bx - $half}] [expr {$fy - $half}] [expr {$bx + $half}] [expr {$fy + $half}]
-            paint_um m5 [expr {min($bx, $sx) - 0.3}] [expr {$fy - $fan_width / 2}] [expr {max($bx, $sx) + 0.3}] [expr {$fy + $fan_width / 2}]
             paint_um via4 [expr {$sx - $half}] [expr {$fy - $half}] [expr {$sx + $half}] [expr {$fy + $half}]
             dict lappend spine_ys $net $fy
-            incr level
         }
+        incr level
     }
     set bottom [expr {-8.0 - $level * $fan_pitch - 1.0}]
 
@@ -808,6 +957,40 @@ if {[catch {
     dict for {net ys} $shield_ys {
         foreach y $ys {dict lappend spine_ys $net $y}
     }
+
+    # stretch each twin's spine as far as the other's
+    foreach {net twin} $twins {
+        if {[dict exists $spine_ys $net] && [dict exists $spine_ys $twin]} {
+            set both [concat [dict get $spine_ys $net] [dict get $spine_ys $twin]]
+            dict set spine_ys $net $both
+            dict set spine_ys $twin $both
+        }
+    }
+
+    # stretch each shield spine beside its neighbours and down to a vssa strap below the ports
+    set strap [expr {$bottom - 1.5}]
+    foreach side [list $left $right] {
+        for {set index 0} {$index < [llength $side]} {incr index} {
+            set net [lindex $side $index]
+            if {![string match spine_shield_* $net]} continue
+            set ys [list $strap]
+            foreach neighbour [list [lindex $side [expr {$index - 1}]] [lindex $side [expr {$index + 1}]]] {
+                if {[dict exists $spine_ys $neighbour]} {set ys [concat $ys [dict get $spine_ys $neighbour]]}
+            }
+            dict set spine_ys $net $ys
+        }
+    }
+    dict lappend spine_ys vssa $strap
+    set strap_xs [lmap net [concat $left $right] {
+        expr {[string match spine_shield_* $net] || $net eq "vssa" ? [dict get $spine_x $net] : [continue]}
+    }]
+    paint_um m5 [expr {[tcl::mathfunc::min {*}$strap_xs] - 0.3}] [expr {$strap - $fan_width / 2}] \
+        [expr {[tcl::mathfunc::max {*}$strap_xs] + 0.3}] [expr {$strap + $fan_width / 2}]
+    foreach sx $strap_xs {
+        paint_um via4 [expr {$sx - $half}] [expr {$strap - $half}] [expr {$sx + $half}] [expr {$strap + $half}]
+    }
+
+    # draw the spines
     dict for {net sx} $spine_x {
         set ys [dict get $spine_ys $net]
         if {$net in $ports} {lappend ys $bottom}

@@ -194,10 +194,10 @@ in the front end). The front end's benches in `signoff/tacvel.toml` still simula
 its wire estimates (extracted_chain in `signoff/pending`). A planted fault, one fold swap switch's gate
 drawn on the wrong clock track (`tests/faults/fold_gate_track.patch`), must fail LVS.
 
-The drawn stage meets hp_corner, but without mismatch its output offset is +74.9 / +77.8 / +5.5 mV at typ /
-slow_cold / fast_hot (offset_mv of the same bench), against 0.5 mV with its coupling capacitances left out:
-the two sides' plates and buses still couple unequally to the summing nodes (extracted_chain in
-`signoff/pending` lists the largest pairs).
+The drawn stage meets hp_corner, and without mismatch its output offset is -3.6 / -3.5 / -1.0 mV at typ /
+slow_cold / fast_hot (offset_mv of the same bench, `signoff run signoff/hpf.toml`): its two sides are drawn
+as mirror images of each other, so that each net couples to the other nets as its twin does
+(doc/failures.rst, "Drawn HPF offset from unequal coupling").
 
 ![HPF layout](doc/hpf_layout.png)
 

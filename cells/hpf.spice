@@ -75,28 +75,4 @@ XSc2b_p b2_p ph1_bar sum_p vdda sg13_lv_pmos w=0.15u l=0.13u $ minimum gate area
 XSc2b_n b2_n ph1_bar sum_n vdda sg13_lv_pmos w=0.15u l=0.13u $ same
 XSc2br_p b2_p ph2e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ opens first: sets the sample instant
 XSc2br_n b2_n ph2e vcm vssa sg13_lv_nmos w=0.3u l=0.5u $ same
-
-* estimate wire loads
-Cwire_sum_p sum_p vssa 60f
-Cwire_sum_n sum_n vssa 60f
-Cwire_out_p outp vssa 80f
-Cwire_out_n outn vssa 80f
-* estimate plate wire loads
-* The kit's cap_cmim has no plate parasitic, so a plate that floats between phases would hang on
-* switch capacitance alone, and the solver stalls at clock edges. 5 fF stands for its wiring.
-Cwire_a2_p a2_p vssa 5f
-Cwire_a2_n a2_n vssa 5f
-Cwire_b2_p b2_p vssa 5f
-Cwire_b2_n b2_n vssa 5f
-Cwire_c1_p c1_p vssa 5f
-Cwire_c1_n c1_n vssa 5f
-Cwire_g1_p g1_p vssa 5f
-Cwire_g1_n g1_n vssa 5f
-Cwire_g49_p g49_p vssa 5f
-Cwire_g49_n g49_n vssa 5f
-Cwire_float_p float_p vssa 5f
-Cwire_float_n float_n vssa 5f
-Cwire_mid_p mid_p vssa 5f
-Cwire_mid_n mid_n vssa 5f
-Cwire_ph1_bar ph1_bar vssd 5f
 .ends hpf

@@ -116,6 +116,8 @@ XSsample_bottom refresh_bottom ph1 nominal vssa sg13_lv_nmos w=0.15u l=0.13u $ m
 XSshare_bottom refresh_bottom ph2 cmfb vssa sg13_lv_nmos w=0.15u l=0.13u $ minimum size for low gate leakage
 
 * estimate wire loads
+* The OTA-alone benches (loops, hpfgain, noise) need these; the drawn HPF has its own extracted
+* wiring, and LVS compares a copy without them (build/lvs/ota_hpf.spice).
 * The refresh plates float between phases. Without some capacitance to ground (the MIM model has
 * no bottom-plate parasitic) such islands made the stage transients stop on time-step failures.
 Cwire_refresh_top_p refresh_top_p vssa 5f

@@ -49,13 +49,18 @@ the corner was still 0.183 Hz, and it followed the ff transistor corner (0.178 H
 at tt and 70 C), not the temperature or the MIM corner; these three figures come from scratch runs on
 copies of the step bench during the first landing, which were not kept. The review of the first landing
 traced it to gate tunnelling current of the thin-oxide devices on the summing nodes, which is largest at
-ff. This is open; the fix comes with the chopped HPF OTA.
+ff. Fix: C2's summing-node switch and the chopper's input switches are minimum lv PMOS, which tunnel less
+than NMOS, and the HPF's output switches are 0.15u x 0.3u lv NMOS; with the chopped OTA the corner is
+0.1627 / 0.1607 / 0.1693 Hz at typ / slow_cold / fast_hot (signoff sim of hpstep on commit f7af346,
+schematic).
 
 HPF settling margin
 -------------------
 At 0.7 times the nominal bias the corner at typ moves from 0.166 Hz to 0.182 Hz (+9.3%), against the plan's
-2% (runs/hpstep_bias70.txt). The corner is still set partly by incomplete settling in each phase. This is
-open: the HPF OTA needs more gm for its load.
+2%. The corner was still set partly by incomplete settling in each phase. Fix: the chopped OTA, a PMOS
+summing-node switch on C2 and CIN fed through the S/H's kind of output switch, as in the front end, so
+CIN's lower plate floats in ph2: the corner now moves +1.95% (runs/hpstep_bias70.txt), inside the 2%
+with almost no margin.
 
 Chain bench stops during start-up
 ---------------------------------
@@ -234,3 +239,19 @@ What remains is the chopper's clocks: under the swap of p with n and chop with c
 the OTA's inner nodes still differ by up to 0.2 fF (chop_bar to upper_n 0.46 fF, chop to upper_p 0.23 fF),
 and averaging them in a scratch copy moved typ from -3.6 to -0.8 mV.
 
+
+HPF OTA's input capacitance lost in AC without plate estimates
+--------------------------------------------------------------
+
+With the HPF's wire estimates taken out of both its cells, the noise bench read the HPF OTA's input
+capacitance at typ and 27 C as 3.6e-7 fF (85.3 fF at 70 C), and the chopper's kT/C term fell to
+0.003 uVrms. The operating point was sound (gates, outputs and nominal at their levels); in the AC
+solution the gate node followed the input with no current. A 5 fF capacitor on one refresh plate alone
+brought back 44.3 fF, and the estimates as before 49.3 fF.
+
+Cause: the refresh plates float in the held clock state of an AC analysis, tied to the rest only by MIM
+capacitance, and without any capacitance of their own to ground the AC matrix solves badly.
+
+Fix: `cells/ota_hpf.spice` keeps its 5 fF estimates for the OTA-alone benches (loops, hpfgain, noise),
+and LVS compares a copy without them (`build/lvs/ota_hpf.spice`). `cells/hpf.spice` has lost its
+estimates, since every front-end bench now runs the extracted HPF with its real wiring.

@@ -37,11 +37,12 @@ doc/hpf_layout.png: build/gds/hpf.gds scripts/plot_layout.py
 
 layout_image: doc/hpf_layout.png
 
-# copy the HPF's cells without their wire estimates for LVS
-# The front end's schematic benches keep the estimates until they run the extracted HPF; extraction
-# gives the drawn HPF its real wiring capacitance, so LVS compares the devices alone.
-build/lvs/%.spice: cells/%.spice
+
+# copy the HPF OTA without its wire estimates for LVS
+# The OTA-alone AC benches keep the estimates: without a capacitance on the floating refresh plates,
+# their AC solution loses the input pair's gate capacitance (doc/failures.rst).
+build/lvs/ota_hpf.spice: cells/ota_hpf.spice
 	@mkdir -p $(@D)
 	grep -v '^Cwire_' $< > $@
 
-lvs_cells: build/lvs/hpf.spice build/lvs/ota_hpf.spice
+lvs_cells: build/lvs/ota_hpf.spice

@@ -15,6 +15,7 @@ from tacvel import noise  # noqa: E402
 from tacvel.waves import WaveError  # noqa: E402
 
 OTAS = ("ota_sh", "ota_hpf", "ota_lpf")
+OTA_SCHEMATICS = {ota: ROOT / "cells" / f"{ota}.spice" for ota in OTAS}
 LOOPS_DECK = ROOT / "benches" / "loops.sp"
 
 # name the ports of each OTA, and the chopper's two, which come after ph2
@@ -162,6 +163,16 @@ def main():
     try:
         check_start_up_file(os.environ)
         netlist_text = Path(netlist).read_text()
+
+        # add the schematic of each OTA that a drawn cell hides
+        # The extracted HPF is flat, so its OTA has no subcircuit of its own to run .noise on.
+        hidden = [ota for ota in OTAS if not re.search(rf"^\.subckt\s+{ota}\s", netlist_text, re.M | re.I)]
+        if hidden:
+            say(f"taking {', '.join(hidden)} from the schematic, which the drawn cell hides")
+            lines = [f".include {Path(netlist).resolve()}"] + [f".include {OTA_SCHEMATICS[ota]}" for ota in hidden]
+            netlist = str(folder / "cells_with_otas.spice")
+            Path(netlist).write_text("\n".join(lines) + "\n")
+            netlist_text += "".join(OTA_SCHEMATICS[ota].read_text() for ota in hidden)
 
         # run .noise on each OTA and read its input capacitance
         spectra, devices, input_f, chopped = {}, {}, {}, False

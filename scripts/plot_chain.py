@@ -31,7 +31,7 @@ def main(argv):
     # label and save
     axis.set_xlabel("clock cycle (400 us)")
     axis.set_ylabel("outp - outn (mV)")
-    axis.set_title(f"Tacvel chain bench, {folder.name}, schematic")
+    axis.set_title(f"Tacvel chain bench, {folder.name}, extracted HPF")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8, loc="lower right")
     figure.tight_layout()

@@ -53,6 +53,11 @@ SWITCHES = [("hpf", "XSrst_p", "sum_p"), ("hpf", "XSc2b_p", "sum_p"), ("hpf", "X
             ("ota_hpf", "XSinput_a_n", "inn"), ("sh", "XSaz_p", "hold_p"), ("sh", "XSout_p", "outp")]
 ACROSS_V = 0.05
 
+# Take the drawn HPF's devices from its schematic.
+# The extracted netlist is flat, with numbered devices; LVS matches it to these cards.
+ROOT = Path(__file__).resolve().parents[1]
+DRAWN_SCHEMATICS = {"hpf": ROOT / "cells" / "hpf.spice", "ota_hpf": ROOT / "cells" / "ota_hpf.spice"}
+
 # Set an input pair's other terminals near their operating point: drain at the folding node, source at
 # the tail.
 FOLD_BELOW_VDD_V = 0.17
@@ -248,6 +253,9 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         cards = device_cards(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        for cell, path in DRAWN_SCHEMATICS.items():
+            drawn = device_cards(path.read_text())
+            cards.update({key: card for key, card in drawn.items() if key[0] == cell})
         deck, sensed = leakage_deck(header, cards, vdd)
     except (KeyError, OSError, LeakageError) as error:
         print(f"switch_leakage: error: {error}", file=sys.stderr)

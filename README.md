@@ -195,12 +195,14 @@ unit counts and centroids and stops on an error.
 | `make gds` | `build/gds/hpf.gds` |
 | `make drc` | the kit's KLayout deck on one thread, without the chip-level density rules |
 | `make extract` | `build/extracted/hpf_merged.spice`: Magic's capacitance-only extraction, with parallel fingers merged back into one device by `scripts/merge_fingers.py` |
-| `make lvs_cells` | `build/lvs/`: the HPF's cells without their wire estimates, which LVS compares |
+| `make lvs_cells` | `build/lvs/ota_hpf.spice`: the HPF OTA without the wire estimates that its own benches keep, which LVS compares |
 
 `signoff/hpf.toml` signs off the drawn stage: DRC, LVS, extraction and the locked row hp_corner on the
 extracted netlist, from its own step bench `benches/hpf_drawn.sp` (the drawn HPF alone, fed and loaded as
-in the front end). The front end's benches in `signoff/tacvel.toml` still simulate the schematic HPF with
-its wire estimates (extracted_chain in `signoff/pending`). A planted fault, one fold swap switch's gate
+in the front end). `signoff/tacvel.toml` gives the HPF the same layout with `parasitics = "c"`, so the chain,
+hpstep, startup and switch leakage benches run the extracted HPF at every corner; the OTA-alone benches
+(loops, hpfgain, noise) run `cells/ota_hpf.spice` with its 5 fF plate estimates, since an AC analysis needs
+a DC path or a capacitance on its floating refresh plates (doc/failures.rst). A planted fault, one fold swap switch's gate
 drawn on the wrong clock track (`tests/faults/fold_gate_track.patch`), must fail LVS.
 
 The drawn stage meets hp_corner, and without mismatch its output offset is -3.6 / -3.5 / -1.0 mV at typ /

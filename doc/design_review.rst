@@ -70,8 +70,9 @@ reading of the plan added the case at the end.
      - The 20 Hz gain is only measured on the schematic chain, but must hold with the extracted HPF. A
        1 pF layout capacitance across CF takes 0.48 dB off the gain while moving the corner only 6%.
      - serious
-     - Once the HPF is drawn, its extracted netlist is used in the chain bench at every corner.
-     - gain_20hz stays in signoff/pending until the chain runs on the extracted HPF
+     - The chain runs the drawn HPF's extracted netlist (capacitance only) at every corner: 20 Hz gain
+       19.89 / 19.90 / 19.81 dB at typ / slow_cold / fast_hot (signoff sim of chain on commit 2af1cab).
+     - gain_20hz at every corner, extracted
 
 Review of the first landing
 ---------------------------

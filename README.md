@@ -58,27 +58,27 @@ logic is long-channel with 10 fF on each node. Both choices serve the simulator 
 kit's PSP models have no Newton limiting, and an edge that a time step jumps across can stop a run
 (doc/failures.rst).
 
-The HPF reset rule for layout: the chain bench must run on the extracted HPF netlist at every corner once
-the HPF is drawn, since layout capacitance across CF lowers the 20 Hz gain while it hardly moves the corner.
+The chain bench runs the extracted HPF netlist at every corner, since layout capacitance across CF lowers
+the 20 Hz gain while it hardly moves the corner.
 
 ## Results
 
-Two sets of figures, all on the schematic except the drawn HPF's. The chain rows come from the CI run of
-commit 6386827 (`.ci/run` in a fresh clone with an empty HOME; its verdict was SIGNOFF FAIL on the noise row,
-see below), with the chopper running and with the OTAs' branch wire estimates that were taken out after it;
-the chain figures before the chopper (CI run of commit 6d2a10f) differed by at most 0.03 dB in gain. Every
-other row comes from `signoff sim` of its bench on the cells of commit f7af346, with the chopper running. Rows
-not met, and parts not built, are listed in `signoff/pending`.
+The chain rows are of the front end with the extracted HPF (capacitance only) and every other block as
+schematic, from `signoff sim signoff/tacvel.toml chain` at each corner on commit 2af1cab. Against the
+schematic HPF with its wire estimates the extracted layout moved the 20 Hz gain by at most 0.02 dB and the
+supply current by +3.5 nA. Every other row comes from `signoff sim` of its bench on the cells of commit
+f7af346, with the chopper running and the HPF as schematic. Rows not met, and parts not built, are listed
+in `signoff/pending`.
 
 | Row | Figure | typ | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| main_typ, main | chain.gain_50hz_db (dB) | 19.70 | 19.71 | 19.61 | 19 to 21 |
-| gain_20hz | chain.gain_20hz_db (dB) | 19.91 | 19.92 | 19.82 | 19.5 to 20.5 |
-| lp_200hz | chain.droop_200hz_db (dB) | -2.827 | -2.825 | -2.817 | -4 to -2 |
-| thd | chain.thd_dbc (dBc) | -75.7 | -76.0 | -74.7 | at most -40 |
-| settle | chain.settle_cycles | 0 | 0 | 0 | at most 250 |
-| supply_current | chain.idd_na (nA) | 299.4 | | (401.7) | at most 400 at typ |
-| powerdown_current (stretch) | chain.ipd_na (nA) | | | 3.98 | at most 20 |
+| main_typ, main | chain.gain_50hz_db (dB), extracted | 19.69 | 19.70 | 19.59 | 19 to 21 |
+| gain_20hz | chain.gain_20hz_db (dB), extracted | 19.89 | 19.90 | 19.81 | 19.5 to 20.5 |
+| lp_200hz | chain.droop_200hz_db (dB), extracted | -2.834 | -2.827 | -2.836 | -4 to -2 |
+| thd | chain.thd_dbc (dBc), extracted | -75.7 | -76.0 | -74.5 | at most -40 |
+| settle | chain.settle_cycles, extracted | 0 | 0 | 0 | at most 250 |
+| supply_current | chain.idd_na (nA), extracted | 303.0 | (295.3) | (405.2) | at most 400 at typ |
+| powerdown_current (stretch) | chain.ipd_na (nA), extracted | 0.16 | 0.02 | 4.24 | at most 20 |
 | hp_corner | hpstep.fc_hz (Hz) | 0.1627 | 0.1607 | 0.1693 | 0.135 to 0.183 |
 | hp_corner of the drawn HPF (signoff/hpf.toml) | hpstep.fc_hz (Hz), extracted | 0.1593 | 0.1560 | 0.1687 | 0.135 to 0.183 |
 | hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.1626 to 0.1629 in six; seeds 4 and 6 stopped (missed) | | | 0.135 to 0.183 |
@@ -113,14 +113,16 @@ The planted fault tests/faults/c2_straight.patch wires C2 to its own side's outp
 ![Differential output of the chain bench at typ](doc/chain_typ.png)
 
 The differential output of the three chain runs at typ, from `signoff sim signoff/tacvel.toml chain
---corner typ` on commit 8445281 (schematic), drawn by `scripts/plot_chain.py`: wake at cycle 20, run A's
+--corner typ` on commit 2af1cab (extracted HPF), drawn by `scripts/plot_chain.py`: wake at cycle 20, run A's
 20 mV DC held until cycle 320 and then its 40 mVpp 50 Hz tone, run B at 0 V, and run C's 20 Hz and 200 Hz
 pair from cycle 180 (LPF enabled at cycle 164).
 
 Supply figures in brackets are printed at the other corners; the specification holds supply current at
-typ only. The chain has no mismatch, so its differential offset is zero by symmetry, and with the 130-cycle
-fast-settle window the output stays within 0.2 mV (typ) to 1.9 mV (slow_cold) of that offset from wake on:
-the settle figure is 0 cycles because the output never leaves the 10 mV band.
+typ only. The chain has no mismatch, but the drawn HPF's small side difference gives run B, at 0 V in, an
+output that moves from 0.5 mV at the LPF's enable (cycle 164) to 3.1 / 2.7 / 1.6 mV at cycle 319 at typ /
+slow_cold / fast_hot. With the 130-cycle fast-settle window, run A stays within 2.6 / 1.9 / 3.1 mV of run B
+from the LPF's enable on, so the settle figure is 0 cycles: the output never leaves the 10 mV band (same
+runs as the chain rows, read from their a/ and b/ folders).
 
 The noise script's C2 term was checked once against a seeded transient run of the transistor HPF and LPF
 stages with kT/C2 injected by trrandom (`make c2check`, runs/c2_noise_check.txt): the run's output is 0.986
@@ -222,6 +224,7 @@ beside them on the 8 cores):
 | chain, run A (700 cycles) | 4.47 | 4.65 | 4.25 | 1.2 a copy | CI run of commit 6d2a10f |
 | chain, run B (320 cycles) | 4.33 | 4.49 | 4.14 | 1.2 a copy | CI run of commit 6d2a10f |
 | chain with the chopper, run A / run B | 7.54 / 7.45 | 7.90 / 7.84 | 7.05 / 7.09 | 1.2 a copy | CI run of commit 6386827, schematic (14 processes on 8 cores) |
+| chain on the extracted HPF, run A / B / C | 9.09 / 8.89 / 9.07 | 9.47 / 9.35 / 9.44 | 8.62 / 8.40 / 8.53 | 1.2 a copy | `signoff sim` of chain at each corner on commit 2af1cab (nine processes on 8 cores) |
 | hpstep (HPF and LPF stages, bias) before the chopper | 0.51 | 0.49 | 0.52 | 0.4 | CI run of commit 6d2a10f |
 | hpstep with the chopper running | 0.70 | | 0.84 | 0.4 | `signoff sim` of hpstep on commit f7af346 |
 | clock generator alone before the chopper | 0.54 | 0.57 | 0.51 | 0.15 | CI run of commit 6d2a10f |

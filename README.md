@@ -243,5 +243,13 @@ of commit 6d2a10f (CI wall time 3633 s).
 ## Open items
 
 Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints.
+The plan also sets aims with margin inside the limits. These are not sign-off rows, and two are missed:
+
+| Aim | Figure | Run |
+|---|---|---|
+| fc within 5% of 0.159 Hz (0.151 to 0.167 Hz) at every corner | FC_FAST_HOT Hz at fast_hot (missed) | FC_RUN |
+| noise at most 135 uVrms at 70 C | NOISE_TYP uVrms at typ (missed) | NOISE_RUN |
+| supply current at most 360 nA at typ | IDD_TYP nA (met) | IDD_RUN |
+
 Design failures met on the way are in `doc/failures.rst`, and the review of the plan in
 `doc/design_review.rst`.

@@ -243,13 +243,15 @@ of commit 6d2a10f (CI wall time 3633 s).
 ## Open items
 
 Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints.
-The plan also sets aims with margin inside the limits. These are not sign-off rows, and two are missed:
+The plan also sets aims with margin inside the limits, and asks for the noise row at every corner where
+the specification holds it at typ only. These are not sign-off rows:
 
 | Aim | Figure | Run |
 |---|---|---|
-| fc within 5% of 0.159 Hz (0.151 to 0.167 Hz) at every corner | FC_FAST_HOT Hz at fast_hot (missed) | FC_RUN |
-| noise at most 135 uVrms at 70 C | NOISE_TYP uVrms at typ (missed) | NOISE_RUN |
-| supply current at most 360 nA at typ | IDD_TYP nA (met) | IDD_RUN |
+| fc within 5% of 0.159 Hz (0.151 to 0.167 Hz) at every corner | 0.1758 Hz at fast_hot (missed); 0.1660 typ, 0.1605 slow_cold | CI run of commit 18689b6, extracted |
+| noise at most 135 uVrms at 70 C | 149.3 uVrms at typ (missed) | CI run of commit 18689b6, noise bench (estimate, schematic OTAs) |
+| noise at most 150 uVrms at slow_cold, 70 C | 155.1 uVrms (missed); 148.7 at 27 C | `signoff sim` of noise at slow_cold on commit 8445281, schematic |
+| supply current at most 360 nA at typ | 303.0 nA (met) | CI run of commit 18689b6, extracted |
 
 Design failures met on the way are in `doc/failures.rst`, and the review of the plan in
 `doc/design_review.rst`.

@@ -112,7 +112,8 @@ means that the fix is planned but not built, and the row that covers it stays in
      - HPF OTA chopped at fclk/2 (cells/ota_hpf.spice), the state from the clock generator's
        divide-by-two; each OTA's nominal node held by 2 pF against the CMFB refresh charge at wake, which
        had stopped two seeds at typ and added about 20 mV at fast_hot. 9.44 mV at 3 sigma at fast_hot
-       (signoff sim of hpstep on commit 5ef2a8a, schematic).
+       on the schematic (signoff sim of hpstep on commit 5ef2a8a); 21.18 mV on the extracted HPF (CI
+       run of commit 18689b6), open.
      - hpf_offset row (hpstep offset_mv, typ and fast_hot, 8 seeds)
    * - 12
      - The noise estimate multiplied the flicker term twice and missed the ph1 white sample, the S/H
@@ -128,8 +129,8 @@ means that the fix is planned but not built, and the row that covers it stays in
        fast_hot (0.166 Hz typ, 0.190 Hz fast_hot).
      - serious
      - C2's summing-node switch a minimum lv PMOS, chopper input switches minimum lv PMOS, output
-       switches 0.15u x 0.3u lv NMOS: fc 0.1627 / 0.1607 / 0.1693 Hz, loaded gain 73.1 dB at fast_hot
-       (signoff sim on commit f7af346, schematic).
+       switches 0.15u x 0.3u lv NMOS: fc 0.1660 / 0.1605 / 0.1758 Hz on the extracted HPF, loaded gain
+       73.1 dB at fast_hot (CI run of commit 18689b6).
      - hp_corner at every corner; hpf_loaded_gain (benches/ota_hpf_gain.sp); switchleak with gate current
    * - 14
      - The corner depends on ph1 settling (+9.3% at 0.7 times the HPF bias).

@@ -255,3 +255,19 @@ capacitance, and without any capacitance of their own to ground the AC matrix so
 Fix: `cells/ota_hpf.spice` keeps its 5 fF estimates for the OTA-alone benches (loops, hpfgain, noise),
 and LVS compares a copy without them (`build/lvs/ota_hpf.spice`). `cells/hpf.spice` has lost its
 estimates, since every front-end bench now runs the extracted HPF with its real wiring.
+
+HPF offset spread on the drawn HPF
+----------------------------------
+With the front end on the extracted HPF, hpf_offset reads 21.18 mV at 3 sigma of 8 samples at fast_hot
+against 20 (offsets -8.3 to +10.8 mV) and -20.65 mV at typ (CI run of commit 18689b6). The schematic HPF
+read 9.44 mV at fast_hot (signoff sim of hpstep on commit 5ef2a8a). The sample without mismatch reads
+-0.35 mV at fast_hot, so the drawn side difference is not the cause: the spread under mismatch grew. This
+is open; the next step is to compare each device's offset term on the two netlists.
+
+Planted C2 fault lost its LVS match
+-----------------------------------
+Once the front end took the extracted HPF, the planted fault that wires C2 to its own side's output in
+cells/hpf.spice no longer gave a figure: signoff refused the extraction as not of the patched schematic
+(CI run of commit 18689b6). Fix: the patch makes the same slip in layout/hpf.tcl, and the fault rebuilds
+the extraction, so LVS matches and hp_corner judges the slip.
+

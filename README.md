@@ -63,44 +63,46 @@ the 20 Hz gain while it hardly moves the corner.
 
 ## Results
 
-The chain rows are of the front end with the extracted HPF (capacitance only) and every other block as
-schematic, from `signoff sim signoff/tacvel.toml chain` at each corner on commit 2af1cab. Against the
-schematic HPF with its wire estimates the extracted layout moved the 20 Hz gain by at most 0.02 dB and the
-supply current by +3.5 nA. Every other row comes from `signoff sim` of its bench on the cells of commit
-f7af346, with the chopper running and the HPF as schematic. Rows not met, and parts not built, are listed
-in `signoff/pending`.
+All figures come from the CI run of commit 18689b6 (`.ci/run` in a fresh clone with an empty HOME, wall
+time 5460 s), unless a row says otherwise. "Extracted" means the drawn HPF's extracted netlist
+(capacitance only) with every other block as schematic; "schematic" means no layout at all. The mismatch
+column holds 8 fixed-seed samples. Rows not met, and parts not built, are listed in `signoff/pending`; that
+run's verdict was SIGNOFF FAIL on three items, which commit fb0281d answers (hpf_offset listed as missed,
+the noise row's pending entry dropped since it is met at typ, and the C2 fault planted in the layout too).
 
-| Row | Figure | typ | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|---|
-| main_typ, main | chain.gain_50hz_db (dB), extracted | 19.69 | 19.70 | 19.59 | 19 to 21 |
-| gain_20hz | chain.gain_20hz_db (dB), extracted | 19.89 | 19.90 | 19.81 | 19.5 to 20.5 |
-| lp_200hz | chain.droop_200hz_db (dB), extracted | -2.834 | -2.827 | -2.836 | -4 to -2 |
-| thd | chain.thd_dbc (dBc), extracted | -75.7 | -76.0 | -74.5 | at most -40 |
-| settle | chain.settle_cycles, extracted | 0 | 0 | 0 | at most 250 |
-| supply_current | chain.idd_na (nA), extracted | 303.0 | (295.3) | (405.2) | at most 400 at typ |
-| powerdown_current (stretch) | chain.ipd_na (nA), extracted | 0.16 | 0.02 | 4.24 | at most 20 |
-| hp_corner | hpstep.fc_hz (Hz) | 0.1627 | 0.1607 | 0.1693 | 0.135 to 0.183 |
-| hp_corner of the drawn HPF (signoff/hpf.toml) | hpstep.fc_hz (Hz), extracted | 0.1593 | 0.1560 | 0.1687 | 0.135 to 0.183 |
-| hp_corner_mismatch | hpstep.fc_hz, 8 seeds at typ (Hz) | 0.1626 to 0.1629 in six; seeds 4 and 6 stopped (missed) | | | 0.135 to 0.183 |
-| hpf_offset | hpstep.offset_mv, 3 sigma of 8 seeds (mV) | -3.3 to +1.8 in six seeds; two stopped (missed) | | about 29 at 3 sigma (-19.5 to +3.5, CI run of commit 6386827, missed) | at most 20 |
-| noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | 140.1 and 149.3 | | | at most 150 |
-| sh_stability | loops.sh_pm_deg | 87.0 | 86.8 | 87.4 | at least 60 |
-| hpf_stability | loops.hpf_pm_deg | 83.3 | 84.2 | 82.2 | at least 60 |
-| hpf_cm_stability | loops.hpf_cm_pm_deg | 89.9 | 89.5 | 92.0 | at least 45 |
-| lpf_stability | loops.lpf_pm_deg | 86.8 | 86.8 | 87.0 | at least 60 |
-| lpf_cm_stability | loops.lpf_cm_pm_deg | 86.2 | 86.1 | 84.9 | at least 45 |
-| hpf_loaded_gain | hpfgain.hpf_loaded_gain_db (dB) | 86.7 | 90.6 | 73.1 | at least 68 |
-| startup | startup.cm_settle_cycles | stops at 1.72 ms (missed) | 4 | 6 | at most 10 |
-| switch_off_conductance | switchleak.goff_ps (pS) | | | 0.0011 | at most 0.15 |
-| switch_leak_difference | switchleak.leak_difference_pa, 3 sigma of 8 seeds (pA) | | | 0.130 | at most 0.2 |
-| clock_nonoverlap | clockgen.nonoverlap_us (us) | 0.81 | | | at least 0.5 |
-| clock_early_lead | clockgen.early_lead_us (us) | 0.47 | | | at least 0.3 |
-| chop_gap, chop_after_ph2, chop_before_ph1e | clockgen (us) | 0.029, 0.030, 0.739 | | | at least 0.01, 0.01, 0.2 |
+| Row | Figure | Netlist | typ | slow_cold | fast_hot | Mismatch | Limit |
+|---|---|---|---|---|---|---|---|
+| main_typ, main | chain.gain_50hz_db (dB) | extracted | 19.69 | 19.70 | 19.59 | | 19 to 21 |
+| gain_20hz | chain.gain_20hz_db (dB) | extracted | 19.89 | 19.90 | 19.81 | | 19.5 to 20.5 |
+| lp_200hz | chain.droop_200hz_db (dB) | extracted | -2.834 | -2.827 | -2.836 | | -4 to -2 |
+| thd | chain.thd_dbc (dBc) | extracted | -75.8 | -76.0 | -74.5 | | at most -40 |
+| settle, settle_fast | chain.settle_cycles | extracted | 0 | 0 | 0 | | at most 250 (175) |
+| supply_current | chain.idd_na (nA) | extracted | 303.0 | (295.3) | (405.2) | | at most 400 at typ |
+| powerdown_current (stretch) | chain.ipd_na (nA) | extracted | | | 4.24 | | at most 20 |
+| hp_corner, hp_corner_mismatch | hpstep.fc_hz (Hz) | extracted | 0.1660 | 0.1605 | 0.1758 | 0.1652 to 0.1667 at typ | 0.135 to 0.183 |
+| hp_corner of the drawn HPF alone (signoff/hpf.toml) | hpf_drawn fc_hz (Hz) | extracted | 0.1590 to 0.1737 over the three corners | | | | 0.135 to 0.183 |
+| hpf_offset | hpstep.offset_mv, 3 sigma (mV) | extracted | -3.41 | -3.35 | -0.35 | -20.65 at typ (met), 21.18 at fast_hot (missed) | at most 20 |
+| noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | schematic OTAs | 140.1 and 149.3 | | | | at most 150 at typ |
+| sh_stability | loops.sh_pm_deg | schematic | 87.0 | 86.8 | 87.4 | | at least 60 |
+| hpf_stability | loops.hpf_pm_deg | schematic | 83.3 | 84.2 | 82.2 | | at least 60 |
+| hpf_cm_stability | loops.hpf_cm_pm_deg | schematic | 90.2 | 89.9 | 92.2 | | at least 45 |
+| lpf_stability | loops.lpf_pm_deg | schematic | 86.8 | 86.8 | 87.0 | | at least 60 |
+| lpf_cm_stability | loops.lpf_cm_pm_deg | schematic | 87.5 | 87.6 | 86.2 | | at least 45 |
+| hpf_loaded_gain | hpfgain.hpf_loaded_gain_db (dB) | schematic | 86.7 | 90.6 | 73.1 | | at least 68 |
+| startup | startup.cm_settle_cycles | extracted | 1 | 4 | 6 | | at most 10 |
+| switch_off_conductance | switchleak.goff_ps (pS) | schematic devices | | | 0.0011 | | at most 0.15 |
+| switch_leak_difference | switchleak.leak_difference_pa (pA) | schematic devices | | | | 0.130 at fast_hot, 3 sigma | at most 0.2 |
+| clock_nonoverlap | clockgen.nonoverlap_us (us) | schematic | 0.81 | 1.08 | 0.67 | | at least 0.5 |
+| clock_early_lead | clockgen.early_lead_us (us) | schematic | 0.47 | 0.63 | 0.38 | | at least 0.3 |
+| chop_gap | clockgen (us) | schematic | 0.029 | 0.032 | 0.029 | | at least 0.01 |
+| chop_after_ph2 | clockgen (us) | schematic | 0.030 | 0.035 | 0.027 | | at least 0.01 |
+| chop_before_ph1e | clockgen (us) | schematic | 0.739 | 0.996 | 0.602 | | at least 0.2 |
+| chop_period | clockgen (us) | schematic | 800 | 800 | 800 | | 799 to 801 |
 
-The hp_corner_mismatch, hpf_offset and startup figures come from the CI run of commit 694384f, except
-hpf_offset at fast_hot, from the CI run of commit 6386827. That run had 5 fF wire estimates on the OTAs'
-branch nodes, which let startup through at typ but cost the noise bench its operating point at 70 C; they
-were taken out again (doc/failures.rst). The drawn HPF's figures come from `signoff run signoff/hpf.toml` on the commit that merged the layout (extracted, capacitance only).
+The hpf_offset figures at each corner are of the sample without mismatch: the drawn HPF's small side
+difference. On the schematic HPF the same row read 9.44 mV at 3 sigma at fast_hot (`signoff sim` of hpstep
+on commit 5ef2a8a); the drawn HPF widens the spread to about 6.8 mV sigma there, and no repair has been
+tried on it yet.
 
 The switch leakage bench counts the DC current, gate current included, into each HPF summing node, CF's
 floating plate and the S/H hold and output nodes, with each device one instance stepped through the clock and
@@ -225,6 +227,10 @@ beside them on the 8 cores):
 | chain, run B (320 cycles) | 4.33 | 4.49 | 4.14 | 1.2 a copy | CI run of commit 6d2a10f |
 | chain with the chopper, run A / run B | 7.54 / 7.45 | 7.90 / 7.84 | 7.05 / 7.09 | 1.2 a copy | CI run of commit 6386827, schematic (14 processes on 8 cores) |
 | chain on the extracted HPF, run A / B / C | 9.09 / 8.89 / 9.07 | 9.47 / 9.35 / 9.44 | 8.62 / 8.40 / 8.53 | 1.2 a copy | `signoff sim` of chain at each corner on commit 2af1cab (nine processes on 8 cores) |
+| chain on the extracted HPF, run A / B / C | 7.63 / 7.42 / 7.69 | 8.06 / 7.71 / 8.07 | 7.03 / 6.84 / 7.07 | 1.2 a copy | CI run of commit 18689b6, extracted |
+| hpstep on the extracted HPF | 1.27 | 1.30 | 1.25 | 0.4 | CI run of commit 18689b6, extracted |
+| clock generator alone | 1.00 | 1.15 | 0.96 | 0.15 | CI run of commit 18689b6, schematic |
+| startup | 1.49 | 1.61 | 1.44 | none set | CI run of commit 18689b6, extracted |
 | hpstep (HPF and LPF stages, bias) before the chopper | 0.51 | 0.49 | 0.52 | 0.4 | CI run of commit 6d2a10f |
 | hpstep with the chopper running | 0.70 | | 0.84 | 0.4 | `signoff sim` of hpstep on commit f7af346 |
 | clock generator alone before the chopper | 0.54 | 0.57 | 0.51 | 0.15 | CI run of commit 6d2a10f |
@@ -237,8 +243,8 @@ fewer time points all stopped at an OTA's wake or later (scratch copies at typ, 
 with d_cosim's truncation tolerance raised back to 7 (at cycle 415 at typ, 23.5 at slow_cold), and with a
 2 us maximum step as well (cycle 30), and hpstep with a 4 us or 5 us maximum step. The chain
 needs a 1 us maximum step and d_cosim's truncation tolerance of 1 to get through the OTAs' wake
-(doc/failures.rst), and the two runs side by side took about 58 minutes of wall time a corner in the CI run
-of commit 6d2a10f (CI wall time 3633 s).
+(doc/failures.rst). The CI run of commit 18689b6 took 5460 s of wall time, over the 60 minutes that the
+plan allows and the 30 that the specification aims at; the chain's nine runs set it.
 
 ## Open items
 

@@ -109,8 +109,10 @@ floating plate and the S/H hold and output nodes, with each device one instance 
 chopper states in which its node is not driven; the row is the largest side difference, averaged over those
 states. The chopped input pair's 20 pA a side at fast_hot changes side each cycle and averages out.
 
-The planted fault tests/faults/c2_straight.patch wires C2 to its own side's output. Its step response grows
-(fc -0.158 Hz at typ in a `signoff sim` run of the patched copy), and hp_corner fails.
+The planted fault tests/faults/c2_straight.patch wires C2 to its own side's output, in cells/hpf.spice and in
+layout/hpf.tcl alike, so the patched copy's extraction still matches its schematic. Its step response grows
+(fc -0.159 / -0.159 / -0.154 Hz at typ / slow_cold / fast_hot, extracted, `signoff run signoff/tacvel.toml
+--only faults` on commit fb0281d), and hp_corner fails.
 
 ![Differential output of the chain bench at typ](doc/chain_typ.png)
 

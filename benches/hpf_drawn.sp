@@ -33,7 +33,8 @@ Vstep_n source_n common pwl(0 0 {10*period+1u} 0 {10*period+1.01u} {-step/2})
 Rin_p source_p fed_p 10k
 Rin_n source_n fed_n 10k
 
-* feed CIN as the S/H does: through its kind of output switch, on in ph1, floating in ph2
+* feed CIN from an ideal source through one lv NMOS switch, on in ph1, floating in ph2
+* This is not the S/H: its settling into CIN, which moves the corner, is left out.
 XSfeed_p fed_p ph1 inp vssa sg13_lv_nmos w=0.6u l=0.5u
 XSfeed_n fed_n ph1 inn vssa sg13_lv_nmos w=0.6u l=0.5u
 Cwire_in_p inp vssa 100f
@@ -63,7 +64,7 @@ save high_p high_n
 * run with the step
 * Start from uic: the switched plates have no DC path, and a failed operating point leaves a state
 * that stopped the schematic step bench.
-tran 1u 104.4m 0 20u uic
+tran 1u 105.2m 0 20u uic
 let outp = v(high_p)
 let outn = v(high_n)
 wrdata hpstep_a.txt outp outn
@@ -71,7 +72,7 @@ wrdata hpstep_a.txt outp outn
 * run without it
 alterparam step=0
 reset
-tran 1u 104.4m 0 20u uic
+tran 1u 105.2m 0 20u uic
 let outp = v(high_p)
 let outn = v(high_n)
 wrdata hpstep_b.txt outp outn

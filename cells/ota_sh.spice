@@ -17,25 +17,27 @@ XCdecouple nominal vssa cap_cmim w=36.5u l=36.5u $ 2 pF: a 60 fC kick moves it u
 * steer the tail current under common-mode control
 * A plain pair cannot work here: long lv NMOS thresholds near 0.1 V would leave it
 * 0.1 V of drain-source voltage with its output at its input level, hence the fold.
-XMtail tail cmfb foot vssa sg13_lv_nmos w=2.55u l=20u ng=17 $ 43 nA in 17 units at the nominal voltage
+* The tail is sized for settling into CIN: with half of it the HPF's summing node is still off at the
+* end of ph1, and fc rises 6% at fast_hot (doc/failures.rst).
+XMtail tail cmfb foot vssa sg13_lv_nmos w=5.1u l=20u ng=34 $ 85 nA in 34 units at the nominal voltage
 XMinp fold_n inp tail vssa sg13_lv_nmos w=1u l=0.5u $ weak inversion at W/L 2; 0.5 um2 keeps the gate current on the hold node near 1 pA at fast_hot; offset is sampled away
 XMinn fold_p inn tail vssa sg13_lv_nmos w=1u l=0.5u $ same
 
 * fold into the output branches
 * The PMOS cascode gates sit on the ib diode: at 1/200 of the folding density the
 * cascode leaves the folding source about 0.15 V at every corner.
-XMfold_p fold_p ib vdda vdda sg13_lv_pmos w=2.4u l=40u ng=5 $ 24 nA in 5 fingers
-XMfold_n fold_n ib vdda vdda sg13_lv_pmos w=2.4u l=40u ng=5 $ 24 nA in 5 fingers
-XMcascode_p outp ib fold_p vdda sg13_lv_pmos w=12u l=10u $ sparse; PMOS gives most of the output resistance
-XMcascode_n outn ib fold_n vdda sg13_lv_pmos w=12u l=10u $ sparse; PMOS gives most of the output resistance
+XMfold_p fold_p ib vdda vdda sg13_lv_pmos w=4.8u l=40u ng=10 $ 48 nA in 10 fingers
+XMfold_n fold_n ib vdda vdda sg13_lv_pmos w=4.8u l=40u ng=10 $ 48 nA in 10 fingers
+XMcascode_p outp ib fold_p vdda sg13_lv_pmos w=24u l=10u $ sparse; PMOS gives most of the output resistance
+XMcascode_n outn ib fold_n vdda sg13_lv_pmos w=24u l=10u $ sparse; PMOS gives most of the output resistance
 
 * sink the output branches
 * The sinks follow the common-mode control too, so outputs that start high are pulled down fast.
-XMsink_p outp cmfb foot vssa sg13_lv_nmos w=0.15u l=20u $ 2.5 nA, one unit of the tail
-XMsink_n outn cmfb foot vssa sg13_lv_nmos w=0.15u l=20u $ 2.5 nA, one unit of the tail
+XMsink_p outp cmfb foot vssa sg13_lv_nmos w=0.3u l=20u ng=2 $ 5 nA, two units of the tail
+XMsink_n outn cmfb foot vssa sg13_lv_nmos w=0.3u l=20u ng=2 $ 5 nA, two units of the tail
 
 * cut every branch in power-down
-XMfoot foot en vssa vssa sg13_hv_nmos w=1u l=0.45u $ shared foot; 54 nA drops under 1 mV
+XMfoot foot en vssa vssa sg13_hv_nmos w=2u l=0.45u $ shared foot; 108 nA drops under 1 mV
 
 * sense the output common mode
 XCsense_p cmfb outp cap_cmim w=15.22u l=15.22u $ 350 fF

@@ -19,8 +19,8 @@ XSfb_p left_p ph1 amp_p vssa sg13_lv_nmos w=0.3u l=0.5u $ feedback path
 XSfb_n left_n ph1 amp_n vssa sg13_lv_nmos w=0.3u l=0.5u $ same
 
 * drive the output in ph1 only, hold it in ph2
-XSout_p amp_p ph1 outp vssa sg13_lv_nmos w=0.6u l=0.5u $ drives 17.5 pF: Ron C under 5 us at slow_cold
-XSout_n amp_n ph1 outn vssa sg13_lv_nmos w=0.6u l=0.5u $ same
+XSout_p amp_p ph1 outp vssa sg13_lv_nmos w=0.15u l=0.3u $ 0.17 MOhm at slow_cold: 3 us with CIN; little channel charge left on CIN
+XSout_n amp_n ph1 outn vssa sg13_lv_nmos w=0.15u l=0.3u $ same
 
 * estimate wire loads
 Cwire_hold_p hold_p vssa 30f

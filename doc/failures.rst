@@ -261,8 +261,11 @@ HPF offset spread on the drawn HPF
 With the front end on the extracted HPF, hpf_offset reads 21.18 mV at 3 sigma of 8 samples at fast_hot
 against 20 (offsets -8.3 to +10.8 mV) and -20.65 mV at typ (CI run of commit 18689b6). The schematic HPF
 read 9.44 mV at fast_hot (signoff sim of hpstep on commit 5ef2a8a). The sample without mismatch reads
--0.35 mV at fast_hot, so the drawn side difference is not the cause: the spread under mismatch grew. This
-is open; the next step is to compare each device's offset term on the two netlists.
+-0.35 mV at fast_hot, so the drawn side difference is not the cause: the spread under mismatch grew.
+With the S/H in front of CIN in place of the ideal feed and its 0.6u x 0.5u switch, the same row reads
+-13.43 mV at typ and 10.46 mV at fast_hot (runs/hpstep_sh.txt), so it is met. The feed switch's channel
+charge under threshold mismatch grows with the square root of its gate area, which fits the change, but
+the terms were not separated device by device.
 
 Planted C2 fault lost its LVS match
 -----------------------------------
@@ -270,4 +273,39 @@ Once the front end took the extracted HPF, the planted fault that wires C2 to it
 cells/hpf.spice no longer gave a figure: signoff refused the extraction as not of the patched schematic
 (CI run of commit 18689b6). Fix: the patch makes the same slip in layout/hpf.tcl, and the fault rebuilds
 the extraction, so LVS matches and hp_corner judges the slip.
+
+
+High-pass corner raised by the S/H's settling into CIN
+------------------------------------------------------
+With the S/H in front of the extracted HPF, the step bench read fc 0.1892 Hz at fast_hot against 0.18285
+(0.1759 at typ, 0.1701 at slow_cold; runs/hpstep_sh.txt). The HPF step bench had fed CIN from an ideal
+source through one switch and read 0.1758 Hz there, so it did not show the fault.
+
+Cause: the S/H's OTA, at 43 nA of tail current, drives CIN (17.5 pF) with a closed-loop output resistance
+of about 2 MOhm. The HPF kicks CIN at every ph1 edge, and the two loops together settle with a time
+constant of about 60 us at fast_hot, so the HPF's summing node is still 74 uV off at the end of ph1,
+against 24 uV with the ideal feed. That error is released in ph2, where C2 samples the output, and the
+output in ph2 rose from 0.0206 to 0.0214 of the ph1 output. The S/H's 0.6u x 0.5u output switch added
+a smaller part: the channel charge that it leaves on CIN (about 330 ppm of the signal at fast_hot).
+
+Fix: the S/H's OTA runs at twice its currents (85 nA tail, 48 nA folding sources, 5 nA sinks) and its
+output switch is an lv NMOS of 0.15u x 0.3u, like the HPF's output switches. The ph2 ratio falls to
+0.0208 and fc reads 0.1786 Hz at fast_hot (runs/hpstep_sh.txt). The S/H's OTA now draws 100.8 nA at typ
+(sh_idd_na of the loops bench, `signoff sim` at typ on this change).
+
+Attempts, each a 30-cycle scratch run at fast_hot that reads the ph2 ratio (0.0206 is the ideal feed's):
+the smaller switch alone, 0.0212; the OTA's sinks raised to 5, 10 and 20 nA with the tail kept, 0.0214
+(the step slews faster, the settling does not); 1.5 times the OTA's currents, 0.0211, with the switch
+0.0209; twice, 0.0209, with the switch 0.0208. Three times stopped with "Timestep too small" at 1.6 ms.
+
+Step bench stopped at the OTAs' wake under mismatch
+---------------------------------------------------
+With the S/H's OTA at its new currents, mismatch sample 1 of the step bench at typ stopped with "Timestep
+too small" at 0.23 ms, in the first ph2; the other seven ran. The deck has no operating point, since each
+OTA's common-mode control node floats at DC, so ngspice starts it from a transient operating point with vcm
+at 0.16 V and every OTA output far from its level. The first ph2 edge shares the S/H's refresh charge onto
+outputs 0.25 V from vcm, the S/H's folding nodes empty, and their recovery stops the run. Run to 0.3 ms
+in a copy, the stop went away with the LPF removed, with the old OTA currents or with the old output
+switch, so no one block causes it. Fix: the bench enables the bias at once and the OTAs in cycle 1, after
+vcm has risen, as the sequencer wakes them, so each OTA starts from its parked state.
 

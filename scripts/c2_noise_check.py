@@ -65,7 +65,8 @@ Vcommon common 0 {{vdd/2}}
 Rin_p common fed_p 10k
 Rin_n common fed_n 10k
 
-* feed CIN as the S/H does: through its kind of output switch, on in ph1, floating in ph2
+* feed CIN from an ideal source through one lv NMOS switch, on in ph1, floating in ph2
+* This is not the S/H: its settling into CIN, which moves the corner, is left out.
 XSfeed_p fed_p ph1 inp vssa sg13_lv_nmos w=0.6u l=0.5u
 XSfeed_n fed_n ph1 inn vssa sg13_lv_nmos w=0.6u l=0.5u
 Cwire_in_p inp vssa 100f

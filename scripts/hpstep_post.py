@@ -16,8 +16,9 @@ PERIOD_S = 400e-6            # clk period, cycle k starts at k * PERIOD_S
 SAMPLE_DELAY_S = 195e-6      # sample at the end of ph1
 CLOCK_HZ = 1 / PERIOD_S
 
-# define the fit window: cycles 11 to 260 after the step at the start of cycle 10
-FIRST_CYCLE = 11
+# define the fit window: cycles 13 to 262 after the step at the start of cycle 10
+# The S/H takes the step in ph2 of cycle 10 and drives CIN from cycle 11, so the fit starts two cycles on.
+FIRST_CYCLE = 13
 FIT_CYCLES = 250
 NEAR_ZERO_FRACTION = 0.01    # smallest |d| allowed, as a fraction of the largest
 

@@ -9,7 +9,7 @@ from 1.2 V. A SystemVerilog sequencer wakes the front end from power-down.
             clk ─► clockgen ─► ph1 ph2 ph1e ph2e (every switch), chop chop_bar (HPF OTA)
                        ▲ ib_clk
   iref ─► bias ────────┴────► ib_sh ib_hpf ib_lpf, vcm
-  inp,inn ─► S/H ─► HPF (tau 1 s, fast mode 20 ms) ─► LPF (x10, 200 Hz) ─► outp,outn
+  inp,inn ─► S/H ─► HPF (tau 1 s, fast mode 20 ms ideal) ─► LPF (x10, 200 Hz) ─► outp,outn
   wake ─► sequencer ─► en_bias en_sh en_hpf hpf_rst hpf_fast en_lpf ready
 ```
 
@@ -35,14 +35,16 @@ from 1.2 V. A SystemVerilog sequencer wakes the front end from power-down.
 
 The high-pass stage carries the attenuated-feedback technique of a 0.6 um, 1.6 V weak-inversion design to
 SG13G2 at 1.2 V. In ph2 the OTA turns C1's sample of its output into an attenuated copy on CG, C2 takes the
-opposite output's copy, and in ph1 C2 gives that charge to the summing node, so that
-tau = CG (CF + C1) / (C1 C2 fclk) = 1 s with C1 = C2 = 1 unit, CIN = CG = 50 units and CF = 49 units
-(C1 sits beside CF in ph1 and completes the 50). The unit is a 350 fF cap_cmim, which the noise of
-the attenuated loop sets. Every capacitor plate on a summing node stays there in both phases except C2's,
-so the OTA's offset reaches the output as 50 times itself (CG/C1) rather than 100 times. C1, CG and the
-LPF's input plates are reset by shorting the two sides to each other, so no common-mode charge lands on
-vcm. Fast-settle parks 49 units of CG, which leaves tau = CF/(C2 fclk) = 20 ms. The reset shorts CF while CIN
-takes the present S/H output, so the input's DC is stored at release.
+opposite output's copy, and in ph1 C2 gives that charge to the summing node, so that tau = CG (CF + C1) / (C1
+C2 fclk) = 1 s with C1 = C2 = 1 unit, CIN = CG = 50 units and CF = 49 units (C1 sits beside CF in ph1 and
+completes the 50). The unit is a 350 fF cap_cmim, which the noise of the attenuated loop sets. Every capacitor
+plate on a summing node stays there in both phases except C2's, so the OTA's offset reaches the output as 50
+times itself (CG/C1) rather than 100 times. C1, CG and the LPF's input plates are reset by shorting the two
+sides to each other, so no common-mode charge lands on vcm. Fast-settle parks 49 units of CG, which leaves an
+ideal tau = CF/(C2 fclk) = 20 ms. With the one CG unit left in ph2, the OTA works at a feedback factor of
+about 1/151 and does not settle fully in ph2, so less charge leaves CF each cycle and the real time constant
+is longer than 20 ms. The reset shorts CF while CIN takes the present S/H output, so the input's DC is stored
+at release.
 
 What changed for this process: at 1.2 V a folded cascode in weak inversion keeps about 0.25 V from each
 rail, so every summing node, CF's floating plate and the S/H hold nodes sit at vdda/2, where an lv NMOS
@@ -79,9 +81,9 @@ the noise row's pending entry dropped since it is met at typ, and the C2 fault p
 | settle, settle_fast | chain.settle_cycles | extracted | 0 | 0 | 0 | | at most 250 (175) |
 | supply_current | chain.idd_na (nA) | extracted | 303.0 | (295.3) | (405.2) | | at most 400 at typ |
 | powerdown_current (stretch) | chain.ipd_na (nA) | extracted | | | 4.24 | | at most 20 |
-| hp_corner, hp_corner_mismatch | hpstep.fc_hz (Hz) | extracted | 0.1660 | 0.1605 | 0.1758 | 0.1652 to 0.1667 at typ | 0.135 to 0.183 |
+| hp_corner, hp_corner_mismatch | hpstep.fc_hz, S/H in front (Hz) | extracted | 0.1678 | 0.1634 | 0.1786 | 0.1670 to 0.1685 at typ, 0.1776 to 0.1795 at fast_hot | 0.135 to 0.183 |
 | hp_corner of the drawn HPF alone (signoff/hpf.toml) | hpf_drawn fc_hz (Hz) | extracted | 0.1590 to 0.1737 over the three corners | | | | 0.135 to 0.183 |
-| hpf_offset | hpstep.offset_mv, 3 sigma (mV) | extracted | -3.41 | -3.35 | -0.35 | -20.65 at typ (met), 21.18 at fast_hot (missed) | at most 20 |
+| hpf_offset | hpstep.offset_mv, 3 sigma (mV) | extracted | -3.81 | -3.54 | -2.25 | -13.43 at typ, 10.46 at fast_hot | at most 20 |
 | noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | schematic OTAs | 140.1 and 149.3 | | | | at most 150 at typ |
 | sh_stability | loops.sh_pm_deg | schematic | 87.0 | 86.8 | 87.4 | | at least 60 |
 | hpf_stability | loops.hpf_pm_deg | schematic | 83.3 | 84.2 | 82.2 | | at least 60 |
@@ -99,10 +101,9 @@ the noise row's pending entry dropped since it is met at typ, and the C2 fault p
 | chop_before_ph1e | clockgen (us) | schematic | 0.739 | 0.996 | 0.602 | | at least 0.2 |
 | chop_period | clockgen (us) | schematic | 800 | 800 | 800 | | 799 to 801 |
 
-The hpf_offset figures at each corner are of the sample without mismatch: the drawn HPF's small side
-difference. On the schematic HPF the same row read 9.44 mV at 3 sigma at fast_hot (`signoff sim` of hpstep
-on commit 5ef2a8a); the drawn HPF widens the spread to about 6.8 mV sigma there, and no repair has been
-tried on it yet.
+The hp_corner and hpf_offset rows come from `signoff sim` of hpstep on the change that put the S/H in front
+of CIN (runs/hpstep_sh.txt), not from the CI run. The hpf_offset figures at each corner are of the sample
+without mismatch: the drawn HPF's small side difference.
 
 The switch leakage bench counts the DC current, gate current included, into each HPF summing node, CF's
 floating plate and the S/H hold and output nodes, with each device one instance stepped through the clock and
@@ -110,9 +111,10 @@ chopper states in which its node is not driven; the row is the largest side diff
 states. The chopped input pair's 20 pA a side at fast_hot changes side each cycle and averages out.
 
 The planted fault tests/faults/c2_straight.patch wires C2 to its own side's output, in cells/hpf.spice and in
-layout/hpf.tcl alike, so the patched copy's extraction still matches its schematic. Its step response grows
-(fc -0.159 / -0.159 / -0.154 Hz at typ / slow_cold / fast_hot, extracted, `signoff run signoff/tacvel.toml
---only faults` on commit fb0281d), and hp_corner fails.
+layout/hpf.tcl alike, so the patched copy's extraction still matches its schematic. It is an entry of
+`signoff/hpf.toml`, where it reruns the drawn stage's short step bench, since a fault reruns its row at every
+corner. Its step response grows (fc -0.1598 to -0.1551 Hz over the three corners, extracted, from
+`signoff run signoff/hpf.toml --only faults` on the change that moved it there), and hp_corner fails.
 
 ![Differential output of the chain bench at typ](doc/chain_typ.png)
 
@@ -178,6 +180,13 @@ Each run goes once, with the deck's fixed options: a stopped run fails the bench
 Where the user may, the runs go at nice -5, ahead of the shorter benches, since runs A and C set CI's wall
 time. The other benches are plain decks with a post script where a fit is needed.
 
+The step bench `benches/hpstep.sp` runs the bias, the S/H, the extracted HPF and the LPF on the bench
+clocks. It enables the bias at once and the OTAs in cycle 1, resets the HPF until cycle 5, and steps the
+input by 100 mV differential at cycle 10 through 10 kOhm a side. The S/H carries the step onto CIN from
+cycle 11. `scripts/hpstep_post.py` fits ln|d| of the difference of a run with the step and one without, at
+the end of ph1 over cycles 13 to 262, for hp_corner, and projects the run without the step to its final
+value for hpf_offset.
+
 The noise bench is `scripts/noise_bench.py`. It runs `.noise` on each OTA and reads its input capacitance,
 runs `benches/loops.sp` at the same temperature for each phase's closed-loop gain, and takes every term
 through its own transfer in `tacvel/noise.py`: each source where it is sampled (the HPF OTA at the end of
@@ -204,12 +213,16 @@ unit counts and centroids and stops on an error.
 | `make lvs_cells` | `build/lvs/ota_hpf.spice`: the HPF OTA without the wire estimates that its own benches keep, which LVS compares |
 
 `signoff/hpf.toml` signs off the drawn stage: DRC, LVS, extraction and the locked row hp_corner on the
-extracted netlist, from its own step bench `benches/hpf_drawn.sp` (the drawn HPF alone, fed and loaded as
-in the front end). `signoff/tacvel.toml` gives the HPF the same layout with `parasitics = "c"`, so the chain,
+extracted netlist, from its own step bench `benches/hpf_drawn.sp`. That bench holds the drawn HPF alone,
+fed from an ideal source through one switch and loaded as in the front end. The S/H is not drawn, so its
+settling into CIN, which raises the corner, is not in this figure; the front end's hp_corner row comes
+from hpstep, which has the S/H in front. `signoff/tacvel.toml` gives the HPF the same layout with `parasitics = "c"`, so the chain,
 hpstep, startup and switch leakage benches run the extracted HPF at every corner; the OTA-alone benches
 (loops, hpfgain, noise) run `cells/ota_hpf.spice` with its 5 fF plate estimates, since an AC analysis needs
-a DC path or a capacitance on its floating refresh plates (doc/failures.rst). A planted fault, one fold swap switch's gate
-drawn on the wrong clock track (`tests/faults/fold_gate_track.patch`), must fail LVS.
+a DC path or a capacitance on its floating refresh plates (doc/failures.rst). Two planted faults are aimed
+at the drawn stage: one fold swap switch's gate drawn on the wrong clock track
+(`tests/faults/fold_gate_track.patch`) must fail LVS, and C2 wired to its own side's output
+(`tests/faults/c2_straight.patch`) must fail hp_corner.
 
 The drawn stage meets hp_corner, and without mismatch its output offset is -3.6 / -3.5 / -1.0 mV at typ /
 slow_cold / fast_hot (offset_mv of the same bench, `signoff run signoff/hpf.toml`): its two sides are drawn

@@ -135,15 +135,15 @@ means that the fix is planned but not built, and the row that covers it stays in
    * - 14
      - The corner depends on ph1 settling (+9.3% at 0.7 times the HPF bias).
      - serious
-     - Chopped OTA with a PMOS summing-node switch on C2 and the S/H-style feed: fc moves +1.95% at 0.7
+     - Chopped OTA with a PMOS summing-node switch on C2 and CIN fed through one switch: fc moves +1.95% at 0.7
        times the HPF bias at typ (signoff sim of hpstep on the cells of commit 5ef2a8a), inside the
        plan's 2% with almost no margin.
      - runs/hpstep_bias70.txt; hp_corner
    * - 15
      - The step bench drives CIN's lower plate in ph2, the product does not.
      - minor
-     - hpstep feeds CIN through the S/H's kind of output switch on ph1. The loops bench's HPF ph2
-       network floats CIN and CF behind their plates' wiring.
+     - hpstep feeds CIN from the S/H cell, which holds it in ph2. The loops bench's HPF ph2 network
+       floats CIN and CF behind their plates' wiring.
      - hpstep; loops
    * - 16
      - Figures without a record; a fast-settle window shorter than one fast time constant; the CM loop

@@ -58,8 +58,8 @@ HPF settling margin
 -------------------
 At 0.7 times the nominal bias the corner at typ moves from 0.166 Hz to 0.182 Hz (+9.3%), against the plan's
 2%. The corner was still set partly by incomplete settling in each phase. Fix: the chopped OTA, a PMOS
-summing-node switch on C2 and CIN fed through the S/H's kind of output switch, as in the front end, so
-CIN's lower plate floats in ph2: the corner now moves +1.95% (runs/hpstep_bias70.txt), inside the 2%
+summing-node switch on C2 and CIN fed through one lv NMOS switch on ph1, so CIN's lower plate floats
+in ph2 as it does behind the S/H: the corner now moves +1.95% (runs/hpstep_bias70.txt), inside the 2%
 with almost no margin.
 
 Chain bench stops during start-up
@@ -291,7 +291,8 @@ a smaller part: the channel charge that it leaves on CIN (about 330 ppm of the s
 Fix: the S/H's OTA runs at twice its currents (85 nA tail, 48 nA folding sources, 5 nA sinks) and its
 output switch is an lv NMOS of 0.15u x 0.3u, like the HPF's output switches. The ph2 ratio falls to
 0.0208 and fc reads 0.1786 Hz at fast_hot (runs/hpstep_sh.txt). The S/H's OTA now draws 100.8 nA at typ
-(sh_idd_na of the loops bench, `signoff sim` at typ on this change).
+(sh_idd_na of the loops bench), and the chain's supply current at typ reads 349.2 nA against 303.0 before
+(CI runs of commits fecde80 and 18689b6).
 
 Attempts, each a 30-cycle scratch run at fast_hot that reads the ph2 ratio (0.0206 is the ideal feed's):
 the smaller switch alone, 0.0212; the OTA's sinks raised to 5, 10 and 20 nA with the tail kept, 0.0214

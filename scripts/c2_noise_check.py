@@ -256,7 +256,7 @@ def main(argv=None):
     circuit's own offsets and clock feedthrough. The recorded sources, taken through tacvel.noise's
     transfers to the LPF output, must reproduce the difference of the two runs, each with a gain near 1.
 
-    CIN is fed through an S/H output switch, so it floats in ph2 as in the front end. Run it through
+    CIN is fed through one lv NMOS switch on ph1, so it floats in ph2 as it does behind the S/H. Run it through
     `make c2check`, which records the figures in runs/c2_noise_check.txt.
     """
     parser = argparse.ArgumentParser(description="C2 and HPF OTA noise check against a seeded transient")

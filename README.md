@@ -17,7 +17,7 @@ from 1.2 V. A SystemVerilog sequencer wakes the front end from power-down.
 |---|---|---|
 | bias | cells/bias.spice | mirrors the 10 nA reference into 5 nA for each OTA and the clock delay; vcm from two equal lv PMOS diodes |
 | clockgen | cells/clockgen.spice | two non-overlapping phases and their early copies from clk on RC-ramp delays; the HPF chopper's state, chop and chop_bar, divided by two from ph2 |
-| sh | cells/sh.spice, cells/ota_sh.spice | samples against its own OTA input in ph2 (offset cancelled), drives CIN in ph1, holds in ph2 |
+| sh | cells/sh.spice, cells/ota_sh.spice | samples against its own OTA input in ph2 (offset cancelled), drives CIN in ph1, holds in ph2; its OTA's 85 nA tail settles CIN within ph1 |
 | hpf | cells/hpf.spice, cells/ota_hpf.spice | attenuated-feedback high-pass, reset and fast-settle switches; its OTA is chopped at fclk/2 |
 | lpf | cells/lpf.spice, cells/ota_lpf.spice | non-delayed lossy integrator, CR2 : CF2 : CIN2 = 2 : 3 : 20 units of 100 fF |
 | sequencer | rtl/sequencer.sv | wakes bias, S/H, HPF (reset, then 130 cycles of fast-settle), then LPF |
@@ -65,33 +65,33 @@ the 20 Hz gain while it hardly moves the corner.
 
 ## Results
 
-All figures come from the CI run of commit 18689b6 (`.ci/run` in a fresh clone with an empty HOME, wall
-time 5460 s), unless a row says otherwise. "Extracted" means the drawn HPF's extracted netlist
+All figures come from the CI run of commit fecde80 (`.ci/run` in a fresh clone with an empty HOME, wall
+time 6458 s), unless a row says otherwise. "Extracted" means the drawn HPF's extracted netlist
 (capacitance only) with every other block as schematic; "schematic" means no layout at all. The mismatch
 column holds 8 fixed-seed samples. Rows not met, and parts not built, are listed in `signoff/pending`; that
-run's verdict was SIGNOFF FAIL on three items, which commit fb0281d answers (hpf_offset listed as missed,
-the noise row's pending entry dropped since it is met at typ, and the C2 fault planted in the layout too).
+run's verdicts were SIGNOFF OPEN for `signoff/tacvel.toml`, with every failing item pending, and SIGNOFF
+PASS for `signoff/hpf.toml`.
 
 | Row | Figure | Netlist | typ | slow_cold | fast_hot | Mismatch | Limit |
 |---|---|---|---|---|---|---|---|
-| main_typ, main | chain.gain_50hz_db (dB) | extracted | 19.69 | 19.70 | 19.59 | | 19 to 21 |
-| gain_20hz | chain.gain_20hz_db (dB) | extracted | 19.89 | 19.90 | 19.81 | | 19.5 to 20.5 |
-| lp_200hz | chain.droop_200hz_db (dB) | extracted | -2.834 | -2.827 | -2.836 | | -4 to -2 |
-| thd | chain.thd_dbc (dBc) | extracted | -75.8 | -76.0 | -74.5 | | at most -40 |
+| main_typ, main | chain.gain_50hz_db (dB) | extracted | 19.70 | 19.70 | 19.62 | | 19 to 21 |
+| gain_20hz | chain.gain_20hz_db (dB) | extracted | 19.91 | 19.91 | 19.83 | | 19.5 to 20.5 |
+| lp_200hz | chain.droop_200hz_db (dB) | extracted | -2.805 | -2.805 | -2.799 | | -4 to -2 |
+| thd | chain.thd_dbc (dBc) | extracted | -76.0 | -76.4 | -74.7 | | at most -40 |
 | settle, settle_fast | chain.settle_cycles | extracted | 0 | 0 | 0 | | at most 250 (175) |
-| supply_current | chain.idd_na (nA) | extracted | 303.0 | (295.3) | (405.2) | | at most 400 at typ |
+| supply_current | chain.idd_na (nA) | extracted | 349.2 | (341.9) | (450.4) | | at most 400 at typ |
 | powerdown_current (stretch) | chain.ipd_na (nA) | extracted | | | 4.24 | | at most 20 |
-| hp_corner, hp_corner_mismatch | hpstep.fc_hz, S/H in front (Hz) | extracted | 0.1678 | 0.1634 | 0.1786 | 0.1670 to 0.1685 at typ, 0.1776 to 0.1795 at fast_hot | 0.135 to 0.183 |
+| hp_corner, hp_corner_mismatch | hpstep.fc_hz, S/H in front (Hz) | extracted | 0.1678 | 0.1634 | 0.1786 | 0.1670 to 0.1685 at typ (0.1776 to 0.1795 at fast_hot) | 0.135 to 0.183 |
 | hp_corner of the drawn HPF alone (signoff/hpf.toml) | hpf_drawn fc_hz (Hz) | extracted | 0.1590 to 0.1737 over the three corners | | | | 0.135 to 0.183 |
 | hpf_offset | hpstep.offset_mv, 3 sigma (mV) | extracted | -3.81 | -3.54 | -2.25 | -13.43 at typ, 10.46 at fast_hot | at most 20 |
-| noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | schematic OTAs | 140.1 and 149.3 | | | | at most 150 at typ |
-| sh_stability | loops.sh_pm_deg | schematic | 87.0 | 86.8 | 87.4 | | at least 60 |
+| noise | noise.vn_uvrms at 27 C and 70 C (uVrms, estimate) | schematic OTAs | 140.5 and 149.7 | | | | at most 150 at typ |
+| sh_stability | loops.sh_pm_deg | schematic | 84.0 | 83.6 | 84.7 | | at least 60 |
 | hpf_stability | loops.hpf_pm_deg | schematic | 83.3 | 84.2 | 82.2 | | at least 60 |
 | hpf_cm_stability | loops.hpf_cm_pm_deg | schematic | 90.2 | 89.9 | 92.2 | | at least 45 |
 | lpf_stability | loops.lpf_pm_deg | schematic | 86.8 | 86.8 | 87.0 | | at least 60 |
 | lpf_cm_stability | loops.lpf_cm_pm_deg | schematic | 87.5 | 87.6 | 86.2 | | at least 45 |
 | hpf_loaded_gain | hpfgain.hpf_loaded_gain_db (dB) | schematic | 86.7 | 90.6 | 73.1 | | at least 68 |
-| startup | startup.cm_settle_cycles | extracted | 1 | 4 | 6 | | at most 10 |
+| startup | startup.cm_settle_cycles | extracted | 2 | 4 | 6 | | at most 10 |
 | switch_off_conductance | switchleak.goff_ps (pS) | schematic devices | | | 0.0011 | | at most 0.15 |
 | switch_leak_difference | switchleak.leak_difference_pa (pA) | schematic devices | | | | 0.130 at fast_hot, 3 sigma | at most 0.2 |
 | clock_nonoverlap | clockgen.nonoverlap_us (us) | schematic | 0.81 | 1.08 | 0.67 | | at least 0.5 |
@@ -101,9 +101,9 @@ the noise row's pending entry dropped since it is met at typ, and the C2 fault p
 | chop_before_ph1e | clockgen (us) | schematic | 0.739 | 0.996 | 0.602 | | at least 0.2 |
 | chop_period | clockgen (us) | schematic | 800 | 800 | 800 | | 799 to 801 |
 
-The hp_corner and hpf_offset rows come from `signoff sim` of hpstep on the change that put the S/H in front
-of CIN (runs/hpstep_sh.txt), not from the CI run. The hpf_offset figures at each corner are of the sample
-without mismatch: the drawn HPF's small side difference.
+The hp_corner_mismatch row is judged on the typ samples; the fast_hot figures in brackets are the samples
+that hpf_offset runs there. The hpf_offset figures at each corner are of the sample without mismatch: the
+drawn HPF's small side difference.
 
 The switch leakage bench counts the DC current, gate current included, into each HPF summing node, CF's
 floating plate and the S/H hold and output nodes, with each device one instance stepped through the clock and
@@ -127,8 +127,9 @@ Supply figures in brackets are printed at the other corners; the specification h
 typ only. The chain has no mismatch, but the drawn HPF's small side difference gives run B, at 0 V in, an
 output that moves from 0.5 mV at the LPF's enable (cycle 164) to 3.1 / 2.7 / 1.6 mV at cycle 319 at typ /
 slow_cold / fast_hot. With the 130-cycle fast-settle window, run A stays within 2.6 / 1.9 / 3.1 mV of run B
-from the LPF's enable on, so the settle figure is 0 cycles: the output never leaves the 10 mV band (same
-runs as the chain rows, read from their a/ and b/ folders).
+from the LPF's enable on, so the settle figure is 0 cycles: the output never leaves the 10 mV band (CI run
+of commit 18689b6, before the S/H's currents were doubled, read from its a/ and b/ folders; these
+deviations were not read again).
 
 The noise script's C2 term was checked once against a seeded transient run of the transistor HPF and LPF
 stages with kT/C2 injected by trrandom (`make c2check`, runs/c2_noise_check.txt): the run's output is 0.986
@@ -243,9 +244,11 @@ beside them on the 8 cores):
 | chain with the chopper, run A / run B | 7.54 / 7.45 | 7.90 / 7.84 | 7.05 / 7.09 | 1.2 a copy | CI run of commit 6386827, schematic (14 processes on 8 cores) |
 | chain on the extracted HPF, run A / B / C | 9.09 / 8.89 / 9.07 | 9.47 / 9.35 / 9.44 | 8.62 / 8.40 / 8.53 | 1.2 a copy | `signoff sim` of chain at each corner on commit 2af1cab (nine processes on 8 cores) |
 | chain on the extracted HPF, run A / B / C | 7.63 / 7.42 / 7.69 | 8.06 / 7.71 / 8.07 | 7.03 / 6.84 / 7.07 | 1.2 a copy | CI run of commit 18689b6, extracted |
+| chain on the extracted HPF, S/H at its present currents, run A / B / C | 8.74 / 8.43 / 8.59 | 8.95 / 8.83 / 9.05 | 8.09 / 7.90 / 8.02 | 1.2 a copy | CI run of commit fecde80, extracted |
 | hpstep on the extracted HPF | 1.27 | 1.30 | 1.25 | 0.4 | CI run of commit 18689b6, extracted |
-| clock generator alone | 1.00 | 1.15 | 0.96 | 0.15 | CI run of commit 18689b6, schematic |
-| startup | 1.49 | 1.61 | 1.44 | none set | CI run of commit 18689b6, extracted |
+| hpstep with the S/H in front, extracted HPF | 1.78 | 1.82 | 1.77 | 0.4 | CI run of commit fecde80 (nominal runs; 1.50 to 1.80 over the 16 mismatch samples) |
+| clock generator alone | 1.14 | 1.33 | 1.06 | 0.15 | CI run of commit fecde80, schematic |
+| startup | 1.74 | 1.89 | 1.97 | none set | CI run of commit fecde80, extracted |
 | hpstep (HPF and LPF stages, bias) before the chopper | 0.51 | 0.49 | 0.52 | 0.4 | CI run of commit 6d2a10f |
 | hpstep with the chopper running | 0.70 | | 0.84 | 0.4 | `signoff sim` of hpstep on commit f7af346 |
 | clock generator alone before the chopper | 0.54 | 0.57 | 0.51 | 0.15 | CI run of commit 6d2a10f |
@@ -258,8 +261,9 @@ fewer time points all stopped at an OTA's wake or later (scratch copies at typ, 
 with d_cosim's truncation tolerance raised back to 7 (at cycle 415 at typ, 23.5 at slow_cold), and with a
 2 us maximum step as well (cycle 30), and hpstep with a 4 us or 5 us maximum step. The chain
 needs a 1 us maximum step and d_cosim's truncation tolerance of 1 to get through the OTAs' wake
-(doc/failures.rst). The CI run of commit 18689b6 took 5460 s of wall time, over the 60 minutes that the
-plan allows and the 30 that the specification aims at; the chain's nine runs set it.
+(doc/failures.rst). The CI run of commit fecde80 took 6458 s of wall time, over the 60 minutes that the
+plan allows and the 30 that the specification aims at; the chain's nine runs set it, and the step
+bench's mismatch samples run after them.
 
 ## Open items
 
@@ -269,10 +273,10 @@ the specification holds it at typ only. These are not sign-off rows:
 
 | Aim | Figure | Run |
 |---|---|---|
-| fc within 5% of 0.159 Hz (0.151 to 0.167 Hz) at every corner | 0.1758 Hz at fast_hot (missed); 0.1660 typ, 0.1605 slow_cold | CI run of commit 18689b6, extracted |
-| noise at most 135 uVrms at 70 C | 149.3 uVrms at typ (missed) | CI run of commit 18689b6, noise bench (estimate, schematic OTAs) |
+| fc within 5% of 0.159 Hz (0.151 to 0.167 Hz) at every corner | 0.1786 Hz at fast_hot and 0.1678 at typ (missed); 0.1634 slow_cold | CI run of commit fecde80, extracted, S/H in front |
+| noise at most 135 uVrms at 70 C | 149.7 uVrms at typ (missed) | CI run of commit fecde80, noise bench (estimate, schematic OTAs) |
 | noise at most 150 uVrms at slow_cold, 70 C | 155.1 uVrms (missed); 148.7 at 27 C | `signoff sim` of noise at slow_cold on commit 8445281, schematic |
-| supply current at most 360 nA at typ | 303.0 nA (met) | CI run of commit 18689b6, extracted |
+| supply current at most 360 nA at typ | 349.2 nA (met) | CI run of commit fecde80, extracted |
 
 Design failures met on the way are in `doc/failures.rst`, and the review of the plan in
 `doc/design_review.rst`.

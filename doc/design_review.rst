@@ -179,5 +179,5 @@ means that the fix is planned but not built, and the row that covers it stays in
      - The S/H settles into CIN too slowly at fast_hot, so the HPF's summing-node error at the end of
        ph1 raises fc to 0.189 Hz.
      - minor
-     - S/H OTA at twice its currents, 0.15u x 0.3u output switch: 0.179 Hz.
+     - S/H OTA at twice its currents, 0.15u x 0.3u output switch: 0.179 Hz (runs/hpstep_sh.txt).
      - hp_corner, hpstep fed by the S/H

@@ -284,7 +284,7 @@ source through one switch and read 0.1758 Hz there, so it did not show the fault
 Cause: the S/H's OTA, at 43 nA of tail current, drives CIN (17.5 pF) with a closed-loop output resistance
 of about 2 MOhm. The HPF kicks CIN at every ph1 edge, and the two loops together settle with a time
 constant of about 60 us at fast_hot, so the HPF's summing node is still 74 uV off at the end of ph1,
-against 24 uV with the ideal feed. That error is released in ph2, where C2 samples the output, and the
+against 24 uV with the ideal feed (30-cycle scratch copies of the step bench at fast_hot, extracted HPF). That error is released in ph2, where C2 samples the output, and the
 output in ph2 rose from 0.0206 to 0.0214 of the ph1 output. The S/H's 0.6u x 0.5u output switch added
 a smaller part: the channel charge that it leaves on CIN (about 330 ppm of the signal at fast_hot).
 
@@ -310,3 +310,7 @@ in a copy, the stop went away with the LPF removed, with the old OTA currents or
 switch, so no one block causes it. Fix: the bench enables the bias at once and the OTAs in cycle 1, after
 vcm has risen, as the sequencer wakes them, so each OTA starts from its parked state.
 
+
+The startup bench at the crossing corner ff_slow_passives had stopped at 2.200 ms since commit 3630e50.
+With the present S/H it runs and reads 4 cycles (make crossings on commit c875907, runs/crossings.md), so
+its pending row is gone. Nothing was aimed at that stop, and the S/H's change may only have moved it.

@@ -66,7 +66,6 @@ Rin_p common fed_p 10k
 Rin_n common fed_n 10k
 
 * feed CIN from an ideal source through one lv NMOS switch, on in ph1, floating in ph2
-* This is not the S/H: its settling into CIN, which moves the corner, is left out.
 XSfeed_p fed_p ph1 inp vssa sg13_lv_nmos w=0.6u l=0.5u
 XSfeed_n fed_n ph1 inn vssa sg13_lv_nmos w=0.6u l=0.5u
 Cwire_in_p inp vssa 100f
@@ -256,8 +255,8 @@ def main(argv=None):
     circuit's own offsets and clock feedthrough. The recorded sources, taken through tacvel.noise's
     transfers to the LPF output, must reproduce the difference of the two runs, each with a gain near 1.
 
-    CIN is fed through one lv NMOS switch on ph1, so it floats in ph2 as it does behind the S/H. Run it through
-    `make c2check`, which records the figures in runs/c2_noise_check.txt.
+    CIN is fed through one lv NMOS switch on ph1, so it floats in ph2 as it does behind the S/H. Run it
+    through `make c2check`, which records the figures in runs/c2_noise_check.txt.
     """
     parser = argparse.ArgumentParser(description="C2 and HPF OTA noise check against a seeded transient")
     parser.add_argument("--serial", action="store_true",

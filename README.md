@@ -35,16 +35,16 @@ from 1.2 V. A SystemVerilog sequencer wakes the front end from power-down.
 
 The high-pass stage carries the attenuated-feedback technique of a 0.6 um, 1.6 V weak-inversion design to
 SG13G2 at 1.2 V. In ph2 the OTA turns C1's sample of its output into an attenuated copy on CG, C2 takes the
-opposite output's copy, and in ph1 C2 gives that charge to the summing node, so that tau = CG (CF + C1) / (C1
-C2 fclk) = 1 s with C1 = C2 = 1 unit, CIN = CG = 50 units and CF = 49 units (C1 sits beside CF in ph1 and
-completes the 50). The unit is a 350 fF cap_cmim, which the noise of the attenuated loop sets. Every capacitor
-plate on a summing node stays there in both phases except C2's, so the OTA's offset reaches the output as 50
-times itself (CG/C1) rather than 100 times. C1, CG and the LPF's input plates are reset by shorting the two
-sides to each other, so no common-mode charge lands on vcm. Fast-settle parks 49 units of CG, which leaves an
-ideal tau = CF/(C2 fclk) = 20 ms. With the one CG unit left in ph2, the OTA works at a feedback factor of
-about 1/151 and does not settle fully in ph2, so less charge leaves CF each cycle and the real time constant
-is longer than 20 ms. The reset shorts CF while CIN takes the present S/H output, so the input's DC is stored
-at release.
+opposite output's copy, and in ph1 C2 gives that charge to the summing node, so that
+tau = CG (CF + C1) / (C1 C2 fclk) = 1 s with C1 = C2 = 1 unit, CIN = CG = 50 units and CF = 49 units (C1 sits
+beside CF in ph1 and completes the 50). The unit is a 350 fF cap_cmim, which the noise of the attenuated loop
+sets. Every capacitor plate on a summing node stays there in both phases except C2's, so the OTA's offset
+reaches the output as 50 times itself (CG/C1) rather than 100 times. C1, CG and the LPF's input plates are
+reset by shorting the two sides to each other, so no common-mode charge lands on vcm. Fast-settle parks 49
+units of CG, which leaves an ideal tau = CF/(C2 fclk) = 20 ms. With the one CG unit left in ph2, the OTA works
+at a feedback factor of about 1/151 and does not settle fully in ph2, so less charge leaves CF each cycle and
+the real time constant is longer than 20 ms. The reset shorts CF while CIN takes the present S/H output, so
+the input's DC is stored at release.
 
 What changed for this process: at 1.2 V a folded cascode in weak inversion keeps about 0.25 V from each
 rail, so every summing node, CF's floating plate and the S/H hold nodes sit at vdda/2, where an lv NMOS
@@ -226,7 +226,7 @@ at the drawn stage: one fold swap switch's gate drawn on the wrong clock track
 (`tests/faults/c2_straight.patch`) must fail hp_corner.
 
 The drawn stage meets hp_corner, and without mismatch its output offset is -3.6 / -3.5 / -1.0 mV at typ /
-slow_cold / fast_hot (offset_mv of the same bench, `signoff run signoff/hpf.toml`): its two sides are drawn
+slow_cold / fast_hot (offset_mv of the same bench, extracted, CI run of commit fecde80): its two sides are drawn
 as mirror images of each other, so that each net couples to the other nets as its twin does
 (doc/failures.rst, "Drawn HPF offset from unequal coupling").
 
@@ -254,7 +254,7 @@ beside them on the 8 cores):
 | clock generator alone before the chopper | 0.54 | 0.57 | 0.51 | 0.15 | CI run of commit 6d2a10f |
 | clock generator alone with its divide-by-two | 1.00 | | | 0.15 | `signoff sim` of clockgen on commit d32e90c |
 | startup (bias and the three stages, two 25-cycle runs) | 0.72 | | | none set | `make sim BENCH=startup` at typ on the commit that added this row, schematic |
-| drawn HPF step bench (extracted, signoff/hpf.toml) | 0.67 | 0.66 | 0.68 | 0.4 | `signoff run signoff/hpf.toml` on the commit that merged the layout |
+| drawn HPF step bench (extracted, signoff/hpf.toml) | 0.74 | 0.75 | 0.75 | 0.4 | CI run of commit fecde80 |
 
 The chain, hpstep and clock generator figures are over budget (cpu_budget in `signoff/pending`). Runs with
 fewer time points all stopped at an OTA's wake or later (scratch copies at typ, doc/failures.rst): the chain
